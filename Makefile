@@ -7,18 +7,9 @@ LEAF_SCH := $(wildcard cells/*.sch)
 LEAF_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(LEAF_SCH)) build/cells/umasar_cdac.spice
 
 .PHONY: all cells convert test setup pytest signoff clean ripple-sweep decide-dly11
-all: cells rtl
+all: cells rtl cosim
 
-DRAWN := $(patsubst cells/%.py,build/draw/%.sch,$(wildcard cells/umasar_*.py))
-
-cells: $(LEAF_SPICE) $(DRAWN)
-
-# these schematics are written by the device tables beside them, so the
-# committed schematic must be what its table writes
-build/draw/%.sch: cells/%.py cells/sheet.py cells/table.py
-	@mkdir -p build/draw
-	python3 $< $@
-	cmp $@ cells/$*.sch
+cells: $(LEAF_SPICE)
 
 # xschem needs its own folder under HOME, which CI leaves empty
 build/cells/%.spice: cells/%.sch
@@ -49,11 +40,11 @@ setup:
 pytest: setup
 	python3 -m pytest -q tests
 
+# signoff's own exit status is the gate: 0 for PASS and OPEN, 1 for FAIL, 2 for ERROR
 signoff: all
-	@set -e; for config in signoff/*.toml; do \
+	@set -e -o pipefail; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config -j 8 | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
 	done
 
 test: pytest signoff
@@ -61,17 +52,20 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# sweeps outside CI; each appends its printed figures to a record under doc/records
+# sweeps outside CI; each appends its printed figures to a record under doc/records, with
+# the commit it ran on
 RIPPLE_PHASES := 0 12.5 25 37.5 50 62.5 75 87.5
+COMMIT = $(shell git rev-parse --short HEAD)
 ripple-sweep: all
 	@mkdir -p doc/records
 	@for phase in $(RIPPLE_PHASES); do \
-	  echo "phase $$phase ns" | tee -a doc/records/ripple_phase_tt.txt; \
-	  UMASAR_RIPPLE_PHASE_NS=$$phase signoff sim signoff/umasar.toml ripple --corner tt --samples 0 2>&1 \
-	    | grep -E 'shift|ripple:' | tee -a doc/records/ripple_phase_tt.txt; \
+	  echo "commit $(COMMIT), phase $$phase ns" | tee -a doc/records/ripple_phase_tt.txt; \
+	  signoff sim signoff/umasar.toml ripple --corner tt --samples 0 --at ripple_phase=$$phase \
+	    --out build/sweep/ripple_$$phase 2>&1 | grep -E 'shift_lsb|residue_mv|ripple:' | tee -a doc/records/ripple_phase_tt.txt; \
 	done
 
 decide-dly11: all
 	@mkdir -p doc/records
-	UMASAR_DLY=11 signoff sim signoff/umasar.toml decide --corner ss_cold --samples 0 2>&1 \
-	  | grep -E 't10_ns|decide:' | tee -a doc/records/decide_dly11_ss_cold.txt
+	@echo "commit $(COMMIT), decide at ss_cold, DLY = 11" | tee -a doc/records/decide_dly11_ss_cold.txt
+	signoff sim signoff/umasar.toml decide --corner ss_cold --samples 0 --at dly1=1 --at dly0=1 \
+	  --out build/sweep/decide_dly11 2>&1 | grep -E 't10_ns|code_diff|decide:' | tee -a doc/records/decide_dly11_ss_cold.txt

@@ -1,6 +1,12 @@
-* umasar top level
-.subckt umasar VDDA VSSA VDDD VSSD VINP VINN VREFT VCM VREFB CLK PD DLY1 DLY0
-+ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE
+* analog core: every block but the logic
+.subckt umasar_core VDDA VSSA VDDD VSSD VINP VINN VREFT VCM VREFB CLK PD DLY1 DLY0
++ STB OUTP OUTN RDY GLOWP GLOWN CLKC
++ SWP_T8 SWP_T7 SWP_T6 SWP_T5 SWP_T4 SWP_T3 SWP_T2 SWP_T1 SWP_T0
++ SWP_B8 SWP_B7 SWP_B6 SWP_B5 SWP_B4 SWP_B3 SWP_B2 SWP_B1 SWP_B0
++ SWP_M8 SWP_M7 SWP_M6 SWP_M5 SWP_M4 SWP_M3 SWP_M2 SWP_M1 SWP_M0
++ SWN_T8 SWN_T7 SWN_T6 SWN_T5 SWN_T4 SWN_T3 SWN_T2 SWN_T1 SWN_T0
++ SWN_B8 SWN_B7 SWN_B6 SWN_B5 SWN_B4 SWN_B3 SWN_B2 SWN_B1 SWN_B0
++ SWN_M8 SWN_M7 SWN_M6 SWN_M5 SWN_M4 SWN_M3 SWN_M2 SWN_M1 SWN_M0
 
 * sampling switches
 xbootp VINP TOPP CLK PD GLOWP VDDA VSSA umasar_boot
@@ -41,6 +47,26 @@ xbias PD IBVCM IBDLY VDDA VSSA umasar_bias
 * the buffer closes its loop here, so that the loop bench can break it
 xvcmbuf VCM VCMB VCMB IBVCM PD VDDA VSSA umasar_vcmbuf
 
+* estimated wire loads of the long nets, not devices
+cwvcmb VCMB VSSA 150f
+cwvreft VREFT VSSA 200f
+cwvrefb VREFB VSSA 200f
+cwstb STB VSSA 10f
+cwclkc CLKC VSSA 10f
+.ends umasar_core
+
+* umasar top level
+.subckt umasar VDDA VSSA VDDD VSSD VINP VINN VREFT VCM VREFB CLK PD DLY1 DLY0
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE
+xcore VDDA VSSA VDDD VSSD VINP VINN VREFT VCM VREFB CLK PD DLY1 DLY0
++ STB OUTP OUTN RDY GLOWP GLOWN CLKC
++ SWP_T8 SWP_T7 SWP_T6 SWP_T5 SWP_T4 SWP_T3 SWP_T2 SWP_T1 SWP_T0
++ SWP_B8 SWP_B7 SWP_B6 SWP_B5 SWP_B4 SWP_B3 SWP_B2 SWP_B1 SWP_B0
++ SWP_M8 SWP_M7 SWP_M6 SWP_M5 SWP_M4 SWP_M3 SWP_M2 SWP_M1 SWP_M0
++ SWN_T8 SWN_T7 SWN_T6 SWN_T5 SWN_T4 SWN_T3 SWN_T2 SWN_T1 SWN_T0
++ SWN_B8 SWN_B7 SWN_B6 SWN_B5 SWN_B4 SWN_B3 SWN_B2 SWN_B1 SWN_B0
++ SWN_M8 SWN_M7 SWN_M6 SWN_M5 SWN_M4 SWN_M3 SWN_M2 SWN_M1 SWN_M0 umasar_core
+
 * logic
 xsar CLK PD STB OUTP OUTN RDY GLOWP GLOWN CLKC
 + SWP_T8 SWP_T7 SWP_T6 SWP_T5 SWP_T4 SWP_T3 SWP_T2 SWP_T1 SWP_T0
@@ -51,10 +77,4 @@ xsar CLK PD STB OUTP OUTN RDY GLOWP GLOWN CLKC
 + SWN_M8 SWN_M7 SWN_M6 SWN_M5 SWN_M4 SWN_M3 SWN_M2 SWN_M1 SWN_M0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE VDDD VSSD umasar_sar
 
-* estimated wire loads of the long nets, not devices
-cwvcmb VCMB VSSA 150f
-cwvreft VREFT VSSA 200f
-cwvrefb VREFB VSSA 200f
-cwstb STB VSSA 10f
-cwclkc CLKC VSSA 10f
 .ends umasar

@@ -77,5 +77,7 @@ let t_reset_ns = worst_reset * 1e9
 echo "t_resolve_ns = $&t_resolve_ns"
 echo "t_reset_ns = $&t_reset_ns"
 echo "sign_errors = $&errors"
+* else batch mode runs the transient a second time
+quit
 .endc
 .end

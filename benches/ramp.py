@@ -1,27 +1,39 @@
 #!/usr/bin/env python3
-"""ramp bench: twelve DC inputs half an LSB apart across mid-scale."""
+"""ramp: codes of twelve inputs half an LSB apart across mid-scale, after one lead conversion."""
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from umasar_bench.harness import Converter, Corner, RecordError, Stimulus  # noqa: E402
-from umasar_bench.measure import ramp_faults, ramp_levels  # noqa: E402
+import records  # noqa: E402
+
+LEAD = 1
+CONVERSIONS = 13
+STOP_NS = 6605
+NAMES = ["v(clk)", "v(vinp_src)", "v(vinn_src)"] + [f"v(dout{bit})" for bit in range(records.BITS)]
+
+
+def figures(record, vddd):
+    levels = records.applied_inputs(record, CONVERSIONS)[LEAD:]
+    codes = records.read_codes(record, CONVERSIONS, vddd)[LEAD:]
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise records.RecordError("the ramp's inputs do not rise")
+    return codes, records.ramp_faults(codes)
 
 
 def main():
-    corner = Corner.from_environment()
-    levels = ramp_levels()
-    converter = Converter(corner, prefix="ramp")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"]))
     try:
-        # one lead conversion, so that the first input does not follow the start-up of VCMB
-        result = converter.run(Stimulus(levels=levels, lead_conversions=1))
-    except RecordError as failure:
+        record = records.read_wrdata(folder / "ramp.dat", NAMES, STOP_NS)
+        codes, faults = figures(record, vddd)
+    except records.RecordError as failure:
         print(f"ramp: {failure}", file=sys.stderr)
         return 1
-    print(f"ramp: codes {result.codes}, {result.cpu_s:.0f} s of CPU", file=sys.stderr)
-    print(f"ramp_faults = {ramp_faults(result.codes)}")
+    print(f"ramp: codes {codes}", file=sys.stderr)
+    print(f"ramp_faults = {faults}")
     return 0
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""ripple bench: mean-code shift near codes 341 and 682 under a square ripple on both supplies."""
+"""ripple: mean-code shift of four inputs near each of codes 341 and 682 under a supply ripple."""
 
 import os
 import sys
@@ -7,33 +7,41 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from umasar_bench.harness import Converter, Corner, RecordError, Stimulus  # noqa: E402
-from umasar_bench.measure import DITHER_LSB, RIPPLE_CODES, mean_shift, ripple_levels  # noqa: E402
+import records  # noqa: E402
+
+LEAD = 1
+INPUTS = 8
+GROUP = 4
+CONVERSIONS = LEAD + 2 * INPUTS
+STOP_NS = 8605
+NAMES = ["v(clk)", "v(vinp_src)", "v(vinn_src)", "v(xdut.clkc)", "v(xdut.xcore.topp)", "v(xdut.xcore.topn)"] + [
+    f"v(dout{bit})" for bit in range(records.BITS)]
+
+
+def figures(record, vddd):
+    levels = records.applied_inputs(record, CONVERSIONS)[LEAD:]
+    if any(abs(clean - rippled) > 1e-9 for clean, rippled in zip(levels[:INPUTS], levels[INPUTS:])):
+        raise records.RecordError("the rippled inputs differ from the clean ones")
+    codes = records.read_codes(record, CONVERSIONS, vddd)[LEAD:]
+    clean, rippled = codes[:INPUTS], codes[INPUTS:]
+    shifts = records.mean_shift(clean, rippled, GROUP)
+    # the first clean conversion's last residue moves with every device, so it shows mismatch
+    # acting where the codes read alike
+    residue = records.residues(record, LEAD, vddd)[-1]
+    return clean, rippled, shifts, residue
 
 
 def main():
-    corner = Corner.from_environment()
-    phase_ns = float(os.environ.get("UMASAR_RIPPLE_PHASE_NS", "0"))
-    levels = ripple_levels()
-    converter = Converter(corner, prefix="ripple")
-    # the same inputs clean and then under the ripple, after one lead conversion
-    stimulus = Stimulus(levels=levels + levels, ripple=True, ripple_phase_ns=phase_ns,
-                        ripple_from=len(levels), lead_conversions=1, settle=True)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"]))
     try:
-        result = converter.run(stimulus)
-        clean, rippled = result.codes[:len(levels)], result.codes[len(levels):]
-        shifts = mean_shift(clean, rippled, len(DITHER_LSB))
-    except RecordError as failure:
+        record = records.read_wrdata(folder / "ripple.dat", NAMES, STOP_NS)
+        clean, rippled, shifts, residue = figures(record, vddd)
+    except records.RecordError as failure:
         print(f"ripple: {failure}", file=sys.stderr)
         return 1
-    size = len(DITHER_LSB)
-    for index, (code, shift) in enumerate(zip(RIPPLE_CODES, shifts)):
-        print(f"ripple: near {code}, clean {clean[index * size:(index + 1) * size]}, "
-              f"rippled {rippled[index * size:(index + 1) * size]}, shift {shift:.3f} LSB", file=sys.stderr)
-    print(f"ripple: phase {phase_ns:g} ns, {result.cpu_s:.0f} s of CPU", file=sys.stderr)
-    # the first clean conversion's last residue shows mismatch acting on every sample
-    residue = (result.analog["qtopp"][0] - result.analog["qtopn"][0]) * 1e3
-    print(f"residue_mv = {residue:.4f}")
+    print(f"ripple: clean {clean}, rippled {rippled}, shifts {shifts}", file=sys.stderr)
+    print(f"residue_mv = {residue * 1e3:.4f}")
     print(f"shift_lsb = {max(shifts):.3f}")
     return 0
 

@@ -1,55 +1,75 @@
 #!/usr/bin/env python3
-"""wake bench: codes of a +0.8 FS input before power-down and after its release."""
+"""wake: codes of a +0.8 FS input before power-down and after its release, and the wake-up time."""
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from umasar_bench.harness import (  # noqa: E402
-    LSB_NOMINAL, PERIOD_NS, Converter, Corner, RecordError, Stimulus,
-)
+import records  # noqa: E402
 
-INPUT = 0.8 * 0.8
+LEAD = 1
 BEFORE = 2
 ASLEEP = 2
 AFTER = 12
+CONVERSIONS = LEAD + BEFORE + ASLEEP + AFTER
+STOP_NS = 8605
+INPUT = 0.8 * records.FULL_SCALE
 WINDOW_LSB = 2
-# the converter's own gain is about 2 % low (top-plate parasitic), and a few LSB of offset
-INPUT_TOLERANCE_LSB = 20
+# the settled code must lie within 3 % of the full-scale span of 1024 codes from the applied input
+INPUT_WINDOW_LSB = 0.03 * records.CODES
+NAMES = [records.CONVERTER[f"dout{bit}"] for bit in range(records.BITS)]
+
+
+def figures(codes):
+    """Figures from the codes after the lead; t_wake_us is None, with a reason, where no figure holds."""
+    if len(codes) != BEFORE + ASLEEP + AFTER:
+        raise records.RecordError(f"{len(codes)} codes for {BEFORE + ASLEEP + AFTER} conversions")
+    settled = codes[BEFORE - 1]
+    awake = codes[BEFORE + ASLEEP:]
+    expected = records.CODES // 2 + INPUT / records.LSB
+    result = {
+        "settled": settled,
+        "settled_error_lsb": max(abs(code - settled) for code in awake[-4:]),
+        "input_error_lsb": abs(settled - expected),
+        "t_wake_us": None,
+        "reason": None,
+    }
+    if result["input_error_lsb"] > INPUT_WINDOW_LSB:
+        result["reason"] = (f"settled code {settled} is {result['input_error_lsb']:.1f} LSB from the applied input,"
+                            f" over {INPUT_WINDOW_LSB:.2f} LSB")
+        return result
+    if result["settled_error_lsb"] > WINDOW_LSB:
+        result["reason"] = (f"the last four codes {awake[-4:]} miss the settled code {settled}"
+                            f" by {result['settled_error_lsb']} LSB")
+        return result
+    # a conversion sampled on the first falling edge after release ends at the next clock rise
+    for index in range(len(awake)):
+        if all(abs(code - settled) <= WINDOW_LSB for code in awake[index:]):
+            result["t_wake_us"] = (index + 1) * records.PERIOD_NS * 1e-3
+            break
+    return result
 
 
 def main():
-    corner = Corner.from_environment()
-    converter = Converter(corner, prefix="wake")
-    lead = 1
-    # pd rises in the sampling phase after the settled conversions and falls at a clock rise
-    pd_from = PERIOD_NS * (lead + BEFORE) + 100.0
-    release = PERIOD_NS * (lead + BEFORE + ASLEEP)
-    levels = [INPUT] * (BEFORE + ASLEEP + AFTER)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"]))
     try:
-        result = converter.run(Stimulus(levels=levels, pd=[(pd_from, 1), (release, 0)],
-                                        lead_conversions=lead))
-    except RecordError as failure:
+        record = records.read_wrdata(folder / "wake.dat", NAMES, STOP_NS)
+        codes = records.read_codes(record, CONVERSIONS, vddd)[LEAD:]
+        result = figures(codes)
+    except records.RecordError as failure:
         print(f"wake: {failure}", file=sys.stderr)
         return 1
-    codes = result.codes
-    settled = codes[BEFORE - 1]
-    awake = codes[BEFORE + ASLEEP:]
-    expected = 512 + INPUT / LSB_NOMINAL
-    print(f"wake: before {codes[:BEFORE]}, asleep {codes[BEFORE:BEFORE + ASLEEP]}, after {awake}",
-          file=sys.stderr)
-    # a conversion sampled on the first falling edge after release ends at the next clock rise
-    t_wake = None
-    for index in range(len(awake)):
-        if all(abs(code - settled) <= WINDOW_LSB for code in awake[index:]):
-            t_wake = (index + 1) * PERIOD_NS * 1e-3
-            break
-    if t_wake is None:
-        t_wake = (len(awake) + 1) * PERIOD_NS * 1e-3
-    print(f"t_wake_us = {t_wake:.3f}")
-    print(f"settled_error_lsb = {max(abs(code - settled) for code in awake[-4:])}")
-    print(f"input_error_lsb = {abs(settled - expected):.1f}")
+    print(f"wake: before {codes[:BEFORE]}, asleep {codes[BEFORE:BEFORE + ASLEEP]},"
+          f" after {codes[BEFORE + ASLEEP:]}", file=sys.stderr)
+    if result["t_wake_us"] is None:
+        print(f"wake: no wake-up time, because {result['reason']}", file=sys.stderr)
+    else:
+        print(f"t_wake_us = {result['t_wake_us']:.3f}")
+    print(f"settled_error_lsb = {result['settled_error_lsb']}")
+    print(f"input_error_lsb = {result['input_error_lsb']:.1f}")
     return 0
 
 

@@ -77,12 +77,13 @@ C {devices/lab_pin.sym} 320 120 0 0 {name=l40 lab=VDDA}
 C {devices/lab_pin.sym} 280 150 0 0 {name=l41 lab=PD}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l42 lab=PDB}
 C {devices/lab_pin.sym} 320 150 0 0 {name=l43 lab=VDDA}
-T {pd inverter} 340 100 0 0 0.2 0.2 {}
+T {pd inverter, static only} 340 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MN5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l44 lab=PDB}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l45 lab=PD}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l46 lab=VSSA}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l47 lab=VSSA}
+T {half the pmos width, static only} 340 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 150 0 0 {name=MP7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 120 0 0 {name=l48 lab=VDDA}
 C {devices/lab_pin.sym} 480 150 0 0 {name=l49 lab=PDB}
@@ -101,4 +102,3 @@ C {devices/lab_pin.sym} 680 300 0 0 {name=l57 lab=PD}
 C {devices/lab_pin.sym} 720 330 0 0 {name=l58 lab=VSSA}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l59 lab=VSSA}
 T {holds the kick off} 740 250 0 0 0.2 0.2 {}
-T {written by cells/umasar_bias.py, edit that device table and not this file} -600 -460 0 0 0.25 0.25 {}

@@ -28,49 +28,49 @@ C {devices/lab_pin.sym} 460 -30 0 0 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l10 lab=CLK}
 C {devices/lab_pin.sym} 460 30 0 0 {name=l11 lab=SB}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l12 lab=VDDA}
-T {nand clk pdb, hold when pd} 400 50 0 0 0.2 0.2 {}
+T {nand clk pdb, hold when pd, drives only mps and mns} 400 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 0 0 0 {name=MPA2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l13 lab=VDDA}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l14 lab=PDB}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l15 lab=SB}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l16 lab=VDDA}
-T {nand clk pdb} 620 50 0 0 0.2 0.2 {}
+T {nand clk pdb, matches mpa1} 620 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MNA1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l17 lab=SB}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l18 lab=CLK}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l19 lab=NA}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l20 lab=VSSA}
-T {nand stack} 840 50 0 0 0.2 0.2 {}
+T {nand stack, series pair at the pmos width} 840 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MNA2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l21 lab=NA}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l22 lab=PDB}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l24 lab=VSSA}
-T {nand stack} 1060 50 0 0 0.2 0.2 {}
+T {nand stack, matches mna1} 1060 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l25 lab=VDDA}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=SB}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l27 lab=S}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l28 lab=VDDA}
-T {sample phase driver} -40 250 0 0 0.2 0.2 {}
+T {sample phase driver, 2 um for the ten gates on s} -40 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 200 0 0 {name=MNS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l29 lab=S}
 C {devices/lab_pin.sym} 200 200 0 0 {name=l30 lab=SB}
 C {devices/lab_pin.sym} 240 230 0 0 {name=l31 lab=VSSA}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l32 lab=VSSA}
-T {sample phase driver} 180 250 0 0 0.2 0.2 {}
+T {sample phase driver, half the pmos width} 180 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 200 0 0 {name=MPSB L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 170 0 0 {name=l33 lab=VDDA}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l34 lab=S}
 C {devices/lab_pin.sym} 460 230 0 0 {name=l35 lab=SBB}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l36 lab=VDDA}
-T {hold phase driver} 400 250 0 0 0.2 0.2 {}
+T {hold phase driver, drives mny, which must beat the cb pulldown} 400 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 200 0 0 {name=MNSB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 170 0 0 {name=l37 lab=SBB}
 C {devices/lab_pin.sym} 640 200 0 0 {name=l38 lab=S}
 C {devices/lab_pin.sym} 680 230 0 0 {name=l39 lab=VSSA}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l40 lab=VSSA}
-T {hold phase driver} 620 250 0 0 0.2 0.2 {}
+T {hold phase driver, half the pmos width} 620 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 200 0 0 {name=CBOOST W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 880 170 0 0 {name=l41 lab=CT}
 C {devices/lab_pin.sym} 880 230 0 0 {name=l42 lab=CB}
@@ -126,19 +126,19 @@ C {devices/lab_pin.sym} 240 570 0 0 {name=l73 lab=VDDA}
 C {devices/lab_pin.sym} 200 600 0 0 {name=l74 lab=SD}
 C {devices/lab_pin.sym} 240 630 0 0 {name=l75 lab=CBG}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l76 lab=VDDA}
-T {nand} 180 650 0 0 0.2 0.2 {}
+T {nand, matches mpb1} 180 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 600 0 0 {name=MNB1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 570 0 0 {name=l77 lab=CBG}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l78 lab=S}
 C {devices/lab_pin.sym} 460 630 0 0 {name=l79 lab=NB}
 C {devices/lab_pin.sym} 460 600 0 0 {name=l80 lab=VSSA}
-T {nand stack} 400 650 0 0 0.2 0.2 {}
+T {nand stack, 2 um for the 3 um mncb gate} 400 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 600 0 0 {name=MNB2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 570 0 0 {name=l81 lab=NB}
 C {devices/lab_pin.sym} 640 600 0 0 {name=l82 lab=SD}
 C {devices/lab_pin.sym} 680 630 0 0 {name=l83 lab=VSSA}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l84 lab=VSSA}
-T {nand stack} 620 650 0 0 0.2 0.2 {}
+T {nand stack, matches mnb1} 620 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 600 0 0 {name=MPG L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l85 lab=CT}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l86 lab=P}
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 240 970 0 0 {name=l121 lab=LN}
 C {devices/lab_pin.sym} 200 1000 0 0 {name=l122 lab=Y}
 C {devices/lab_pin.sym} 240 1030 0 0 {name=l123 lab=GLN}
 C {devices/lab_pin.sym} 240 1000 0 0 {name=l124 lab=VDDA}
-T {nor stack} 180 1050 0 0 0.2 0.2 {}
+T {nor stack, matches mpl1} 180 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 1000 0 0 {name=MNL1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 970 0 0 {name=l125 lab=GLN}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l126 lab=S}
@@ -235,4 +235,3 @@ C {devices/lab_pin.sym} 200 1200 0 0 {name=l146 lab=GLB}
 C {devices/lab_pin.sym} 240 1230 0 0 {name=l147 lab=VSSA}
 C {devices/lab_pin.sym} 240 1200 0 0 {name=l148 lab=VSSA}
 T {drives the logic input} 180 1250 0 0 0.2 0.2 {}
-T {written by cells/umasar_boot.py, edit that device table and not this file} -600 -460 0 0 0.25 0.25 {}

@@ -232,4 +232,3 @@ C {devices/lab_pin.sym} -220 860 0 0 {name=l142 lab=RDYI}
 C {devices/lab_pin.sym} -180 890 0 0 {name=l143 lab=VSSA}
 C {devices/lab_pin.sym} -180 860 0 0 {name=l144 lab=VSSA}
 T {2 um, fast rdy fall on reset} -260 905 0 0 0.2 0.2 {}
-T {written by cells/umasar_comp.py, edit that device table and not this file} -600 -460 0 0 0.25 0.25 {}

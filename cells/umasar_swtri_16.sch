@@ -111,3 +111,4 @@ C {devices/lab_pin.sym} 420 300 0 0 {name=l69 lab=BOT}
 C {devices/lab_pin.sym} 380 330 0 0 {name=l70 lab=MG}
 C {devices/lab_pin.sym} 420 360 0 0 {name=l71 lab=VCMB}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l72 lab=VSSA}
+T {lvt nmos near threshold at ss_cold, so the gate is sized on its pmos alone} 360 400 0 0 0.2 0.2 {}

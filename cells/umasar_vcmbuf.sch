@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 680 -30 0 0 {name=l13 lab=VCMB}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l14 lab=FB}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l16 lab=VSSA}
-T {lvt pair, inverting input} 620 50 0 0 0.2 0.2 {}
+T {lvt pair, inverting input, matches mn1} 620 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 0 0 0 {name=MP1 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l17 lab=VDDA}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l18 lab=X}
@@ -46,19 +46,19 @@ C {devices/lab_pin.sym} 1120 -30 0 0 {name=l21 lab=VDDA}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l22 lab=X}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l23 lab=VCMB}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l24 lab=VDDA}
-T {mirror output} 1060 50 0 0 0.2 0.2 {}
+T {mirror output, matches mp1} 1060 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPDI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l25 lab=VDDA}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=PD}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l27 lab=PDB}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l28 lab=VDDA}
-T {pd inverter} -40 250 0 0 0.2 0.2 {}
+T {pd inverter, static only} -40 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 200 0 0 {name=MNDI L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l29 lab=PDB}
 C {devices/lab_pin.sym} 200 200 0 0 {name=l30 lab=PD}
 C {devices/lab_pin.sym} 240 230 0 0 {name=l31 lab=VSSA}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l32 lab=VSSA}
-T {pd inverter} 180 250 0 0 0.2 0.2 {}
+T {pd inverter, half the pmos width} 180 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 200 0 0 {name=MNOFF L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 170 0 0 {name=l33 lab=IBIAS}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l34 lab=PD}
@@ -127,4 +127,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 880 600 0 0 {name=CDEC10 W=30 L=30 MF=1 model=
 C {devices/lab_pin.sym} 880 570 0 0 {name=l69 lab=VCMB}
 C {devices/lab_pin.sym} 880 630 0 0 {name=l70 lab=VSSA}
 T {decoupling, 11 x 1.8 pF} 840 650 0 0 0.2 0.2 {}
-T {written by cells/umasar_vcmbuf.py, edit that device table and not this file} -600 -460 0 0 0.25 0.25 {}

@@ -73,9 +73,10 @@ one step to the next (both outputs changed at the same time point, 2.7 ns after 
 decision and before STB), and the token register lost a strobe, so the conversion ended
 after nine decisions. At a fixed 0.2 ns with gear integration a conversion cost about
 123 s of CPU at tt, four to six times the plan's figure, and CI would have taken several
-hours. The harness now keeps 0.2 ns only around the clock edges and through each
-conversion, allows 5 ns while the converter idles, and integrates with the trapezoidal
-rule, which costs about 57 s a conversion (Simulation cost, Transient control).
+hours. The harness then kept 0.2 ns only around the clock edges and through each
+conversion, allowed 5 ns while the converter idled, and integrated with the trapezoidal
+rule, at about 57 s a conversion. The benches have since become plain decks (Benches driven
+through the shared library).
 
 Comparator decisions lost in the simulator's tolerance
 -------------------------------------------------------
@@ -92,9 +93,9 @@ comparator's whole integration and regeneration, about 0.5 ns, in three or four 
 decision followed the step sequence and not the input. The circuit had no fault here; the
 benches did.
 
-The harness now holds a largest step of 50 ps while the comparator evaluates, from the
-rise of CLKC (or the fall of STB just before it) until RDY rises, and keeps 0.2 ns through
-the rest of each conversion (``benches/umasar_bench/engine.py``). Nine conversions of the
+The harness then held a largest step of 50 ps while the comparator evaluated, from the
+rise of CLKC (or the fall of STB just before it) until RDY rises, and kept 0.2 ns through
+the rest of each conversion. Nine conversions of the
 same input then all read 924 at tt and 925 at ff_hot, and every decision agreed with the
 sign of its residue, down to 0.29 LSB at tt and 0.22 LSB at ff_hot. A step of 100 ps was
 enough at tt but still decided two residues of +0.22 LSB the wrong way at ff_hot, where the
@@ -108,7 +109,7 @@ Bias start-up device in a bad model bin at ss
 
 The first CI run stopped every whole-converter bench at ss_cold before its first time
 step: the kit's model bin that holds a 0.42/20 µm pfet_01v8 has a negative Pclm at ss,
-which ngspice's parameter check rejects (the harness runs libngspice with that check on).
+which ngspice's parameter check rejects (the harness of the time ran libngspice with that check on).
 The start-up pull-up MP5 of BIAS is now 0.42/15 µm, whose bin is clean at tt, ss and ff; it
 stays weak against the two 4/2 µm units of MN3. A two-nanosecond transient of the whole
 converter with the check on now loads at all three corners (headers written like the
@@ -141,8 +142,8 @@ Evaluation step held through every strobe
 The harness meant to hold its 50 ps step for 0.5 ns after STB falls, because CLKC rises one
 gate delay later. It marked the strobe at every timepoint at which STB was high, so the
 50 ps step was held for as long as STB stayed high, which is most of each decision cycle.
-Two conversions at tt took 3,356 timepoints, 2,411 of them at 50 ps. The hold now starts
-at the fall of STB. Nine conversions of +0.64 V then still read 924 at tt and 925 at
+Two conversions at tt took 3,356 timepoints, 2,411 of them at 50 ps. The hold was moved to
+the fall of STB. Nine conversions of +0.64 V then still read 924 at tt and 925 at
 ff_hot in every conversion, as before the change, at 54 and 50 s a conversion with four
 runs sharing the machine (Simulation cost).
 
@@ -160,9 +161,73 @@ Verdict line read as a whole line
 The test target accepted a sign-off run only if its last line was exactly ``SIGNOFF PASS``
 or ``SIGNOFF OPEN``, but the line goes on with the design's name and the checks' summary
 (``SIGNOFF OPEN umasar (not signed off): ...``). The CI run of commit 2a4cc6e on a clean
-clone therefore failed at its end after an OPEN verdict. The target now takes the verdict
-word followed by a space, so PASS and OPEN pass and FAIL, ERROR or a missing line fail.
-This mends the symptom, not the cause: signoff's own exit status (0 for PASS and OPEN, 1
-for FAIL, 2 for ERROR) is the gate, and the target reads the line only because the pipe into
-tee hides that status. Taking the status through ``pipefail`` instead has not been through
-a whole CI run yet.
+clone therefore failed at its end after an OPEN verdict. The target then took the verdict
+word, which mended the symptom only, because the pipe into tee hid signoff's own exit status
+(0 for PASS and OPEN, 1 for FAIL, 2 for ERROR). The target now runs the pipe under
+``pipefail``, so that status is the gate and the text of the line is not read.
+
+Benches driven through the shared library
+-----------------------------------------
+
+The whole-converter benches of the first cut were Python commands around a step limiter
+of their own on libngspice. The library ignores the sign-off command's ``.spiceinit``, so
+every such deck paid about 100 s of subcircuit expansion without ``ngbehavior=hsa``, and the
+synthesised logic's 1,721 transistors took about 90 % of every Newton iteration. A
+conversion cost 54 to 70 s alone and CI took 117 of its 120 minutes. Every bench is now a
+plain deck run by the sign-off command, with a post script where a figure needs
+processing, and the long benches run the logic co-simulated from its RTL (Simulation cost).
+
+Co-simulated registers with no delay
+------------------------------------
+
+The first co-simulated view took each output's delay as the arrival at its port less the
+arrival at the path's first point. For a path launched by a register OpenSTA reports the
+register's output pin as the first point, so every switch control and DOUT bit had a delay
+of zero, and ngspice warned that the buffers' delays were below their limit. A register's
+path is now timed from the clock edge at time zero, and only the paths from the STB port
+(CLKC and DONE) subtract their start.
+
+Comparator decisions under the sparse solvers
+---------------------------------------------
+
+With the co-simulated logic, trapezoidal integration and chgtol=1e-15, the convert deck at
+tt decided every decision right with ngspice's default sparse solver and a 0.2 ns largest
+step, but KLU at the same step decided a residue of -0.38 LSB the wrong way, and a 0.5 ns
+step three residues of 0.5 to 1.4 LSB. The difference between the solvers is rounding in
+the comparator's regeneration, which the integration crosses in a few steps. The decks now
+use KLU with a 0.15 ns largest step, which decided every decision right at tt at less CPU
+than the sparse solver at 0.2 ns (Simulation cost, Transient settings).
+
+Liberty corners of the co-simulated logic
+-----------------------------------------
+
+The kit's Liberty has no corner at the sign-off corners' own temperature and supply, so the
+co-simulated view of each corner takes its delays and edges from the nearest one, and is
+that much off in the logic's timing. The decide bench holds the view against the gates at
+every corner (rows logic_views_agree and logic_views_delay).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process, temperature and supply
+     - Liberty of sky130_fd_sc_hd
+     - its temperature and supply
+   * - tt
+     - tt, 27 C, 1.8 V
+     - tt_025C_1v80
+     - 25 C, 1.80 V
+   * - ss_cold
+     - ss, 0 C, 1.62 V
+     - ss_n40C_1v60
+     - -40 C, 1.60 V
+   * - ff_hot
+     - ff, 85 C, 1.98 V
+     - ff_100C_1v95
+     - 100 C, 1.95 V
+
+The rows at 1.62 V on the fast corner (settling_fast_delay_low_supply) use the ff_hot view,
+whose delays are those of 1.95 V. The logic's latency from STB to the switch drivers is
+therefore shorter there than in the gates, and that row's settling window is optimistic by
+the difference. The switch drivers and the delay cell are transistors in both views, so
+the rest of the window follows the supply.

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed three times before and during design work, each time by reviewers
 who had only the specification and the plan and worked concrete cases at the worst corner.
-The plan was corrected wherever they showed a fault, and no limit of the specification was
-eased. Each finding is kept here with the test or run of this repository that covers it.
+The first cut of the whole converter was then read as a fourth review, from its netlists,
+waveforms and simulation cost, which gave R20 to R31. The plan was corrected wherever they
+showed a fault, and no limit of the specification was eased. Each finding is kept here with the test or run of this repository that covers it.
 A finding whose test comes with a part that is not built yet says so and stands in
 ``signoff/pending`` under that part.
 
@@ -160,3 +161,116 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - signoff/umasar.toml; Simulation cost, Cost of a conversion and of CI, which records
        the CI runs of commits 2a4cc6e (111 min) and 86c42fe (117 min); CI is still over its
        30-minute aim (pending item ci_time).
+   * - R20
+     - The fix of R11 was not in the logic. CLKC was gated from the STB port, and STB drove
+       29 clock pins from one 3/1.5 µm inverter with 0.4 ns edges. At tt and at ff_hot with
+       1.62 V, OUTP and OUTN moved 0.43 to 0.47 ns after STB and the flip-flop data pins
+       0.49 ns after it, about 0.4 ns of hold margin before any clock tree.
+     - a latent race in the macro
+     - STB is buffered, and the CLKC gate takes its strobe from a leaf of the register's
+       clock net.
+     - Row decision_capture (decide's capture_ns at every corner). The repair is not made
+       yet, and the row stands as pending while it fails. The run on the routed netlist
+       comes with the OpenROAD flow (pending item routed_logic).
+   * - R21
+     - boot_gate_stress failed at every corner, with 1.915 V on MPG at tt. The rising S edge
+       kicks node P through the gates of MNPS and MPP while its only pull-up, the 0.5 µm MPP,
+       turns off, and the falls of P and SBB then push G and Y 0.10 V below ground. In the
+       converter the first sampling phase puts 1.816 V from G to TOP, because G boosts while
+       TOP still rises from ground.
+     - blocks release, a locked row of the project
+     - A stronger pull-up or a small capacitor on P, the gate of MNPS taken from a node that
+       does not kick, a keeper on Y and slower S and SBB drivers. The boot bench includes
+       the first sampling phase from a top plate at ground.
+     - Row boot_gate_stress, not met (pending). The repair of BOOT is not made yet.
+   * - R22
+     - The top plates float. A run started with them near ground, and a long power-down lets
+       them drift there, so the first sampling pulled their charge through the bottom plates
+       into VCMB, which reached 1.06 V at tt and 1.11 V at ss_cold and recovered over
+       microseconds. The comparator's common mode fell to 0.69 V and the first conversion at
+       ss_cold took 160.6 ns against 137.3 ns. decide hid it with a lead conversion, and
+       wake with a 2 µs power-down.
+     - erodes the decision-time margin
+     - The top plates are tied to VCMB in power-down. decide starts from the operating point
+       and counts its first conversion, and wake powers down long enough for the plates to
+       reach their power-down level.
+     - Rows decision_time and wakeup. The top-plate tie in power-down is not made yet
+       (pending item vcmb_recovery).
+   * - R23
+     - No deck ran the comparator's .noise, so its 0.36 mV target and the model's noise term
+       rested on no simulation. A hand estimate from the transient gives 0.14 to 0.22 mV.
+     - leaves the SNDR rows unsupported
+     - A comp_noise deck runs the comparator's .noise at every corner and reports an
+       estimate.
+     - Row comparator_noise with the comp_noise deck, which is not built yet (pending).
+   * - R24
+     - The N side's M control passed one more buffer than the P side's, so SWN_M8 fell
+       0.17 ns after SWP_M8 and each step started with a differential glitch on the top
+       plates.
+     - erodes the settling window
+     - Both sides of a pair pass the same number of stages.
+     - Row settling at every corner. The repair that equalises the stages is not made yet.
+   * - R25
+     - The logic's 1,721 transistors took about 90 % of every Newton iteration, so a
+       conversion cost 54 to 70 s alone and 130 s under load, and CI took 117 of its 120
+       minutes before the array, the model, agree and the flow were added. The bench driver
+       that held the cost there, a libngspice step limiter, also lost signoff's hsa setting
+       and spent about 100 s expanding each deck.
+     - blocks CI and every later part
+     - Long benches run the logic co-simulated from its RTL with Liberty delays at each
+       corner, the gates view runs where the logic's own timing or current is the figure,
+       and every bench is a plain deck run by signoff.
+     - CI's wall time, recorded in Simulation cost, CI on eight cores. Rows
+       logic_views_agree and logic_views_delay. Every bench is a plain deck run by signoff.
+   * - R26
+     - Plain decks at a 0.2 ns step decided against residues of up to 0.87 LSB with either
+       view of the logic, because the comparator's evaluation was crossed in a few steps.
+     - lets wrong codes through
+     - The transient's settings are chosen by measurement, and convert counts wrong
+       decisions. Trap with chgtol=1e-15, KLU and a 0.15 ns largest step decided all 110
+       decisions of the convert deck right at each of the three corners (Simulation cost,
+       Transient settings).
+     - Row wrong_decisions (convert's wrong_decisions, counted from 0.2 LSB) at every
+       corner.
+   * - R27
+     - power as eight conversions on the gates in one deck took about 20 minutes, and
+       decide at ss_cold with two converters in one deck up to 27, near the 30-minute run
+       bound.
+     - CI fails by time-out
+     - power converts four samples, and the gates decks set minutes = 60 and start first.
+     - power converts four samples on the gates, and the gates decks set minutes = 60 in
+       signoff/umasar.toml.
+   * - R28
+     - decide started after a release of power-down counted the bias start-up. At ss_cold
+       with half the bias current a cycle took about 26 ns and the first conversion was
+       forced at the CLK edge with no tenth RDY, so decision_time got no figure from a
+       correct design.
+     - fails a correct design
+     - decide starts with PD low from the operating point, which the top-plate tie makes the
+       array's state after a long power-down. The release of PD is left to wake.
+     - Row decision_time. decide starts with PD low from the operating point and counts its
+       first conversion.
+   * - R29
+     - A nominal comparator still has a systematic threshold from unequal output loads, and
+       a single extra cell input on one output gives several LSB, so counting wrong
+       decisions against the bare sign from 0.1 LSB could fail a correct design.
+     - fails a correct design
+     - wrong_decisions counts residues of at least 0.2 LSB, and both comparator outputs
+       carry equal loads.
+     - Row wrong_decisions counts from 0.2 LSB. The equal output loads and comp_check's
+       print of the nominal threshold come with the circuit repairs (pending).
+   * - R30
+     - On the routed netlist the clock tree adds about 0.3 ns at ff_hot and 0.8 ns at
+       ss_cold to STB-to-CLKC, so the Liberty-delay view differs by a factor of 2 to 3 and
+       delay_ratio fails a correct design. The same tree lengthens each cycle by twice its
+       delay, about 16 ns of t10 at ss_cold, which no deck measured.
+     - fails a correct design and leaves a margin unmeasured
+     - On the routed netlist decide holds code_diff, capture_ns and t10_ns at ss_cold and
+       ff_hot, and not delay_ratio.
+     - Comes with the OpenROAD flow (pending item routed_logic).
+   * - R31
+     - The locked goal named a bench figure, power.p_logic_uw, which signoff never records,
+       because a run's figures are those of its spec rows.
+     - a check errors on a correct design
+     - Logic power is reported through an unbounded stretch row, logic_power.
+     - Row logic_power, a stretch row that reports power.p_logic_uw.

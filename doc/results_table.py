@@ -46,7 +46,7 @@ def judged(report, run):
 def read_figure(folder, figure):
     """The figure as the bench printed it in one run folder, or None."""
     value = None
-    for log in ("command.log", "run.log"):
+    for log in ("command.log", "run.log", "post.log"):
         path = folder / log
         match = path.exists() and re.search(rf"^\s*{re.escape(figure)}\s*=\s*(\S+)",
                                             path.read_text(errors="replace"), re.M)

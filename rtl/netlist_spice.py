@@ -92,6 +92,7 @@ def main():
     parser.add_argument("netlist")
     parser.add_argument("cells")
     parser.add_argument("--no-wire", action="store_true", help="leave out the output wire estimates")
+    parser.add_argument("--name", default="umasar_sar", help="subcircuit name")
     args = parser.parse_args()
 
     module = json.load(open(args.json))["modules"]["umasar_sar"]
@@ -103,7 +104,7 @@ def main():
     if set(module["ports"]) != set(PORT_ORDER):
         sys.exit(f"unexpected ports: {sorted(set(module['ports']) ^ set(PORT_ORDER))}")
 
-    lines = [f".subckt umasar_sar {' '.join(ports)} VDDD VSSD"]
+    lines = [f".subckt {args.name} {' '.join(ports)} VDDD VSSD"]
     used = []
     transistors = 0
     flops = 0
@@ -141,7 +142,7 @@ def main():
                 continue
             for bit in module["ports"][port]["bits"]:
                 lines.append(f"Cwire_{names[bit]} {names[bit]} VSSD {WIRE_ESTIMATE}")
-    lines.append(".ends umasar_sar")
+    lines.append(f".ends {args.name}")
 
     with open(args.netlist, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -9,9 +9,12 @@ comparator with a NAND ready detector and a current-starved delay cell clock the
 decisions without an internal fast clock, and synthesised logic on the kit's standard
 cells sequences them.
 
-This is a first cut. Every block exists as transistors and runs in the whole converter on
-schematic netlists with estimated wire loads. The array is not drawn yet, the logic is not
-placed or routed, and the Python model is not written. Each row that is not met or not
+This is a first cut. Every analog block exists as transistors and runs in the whole converter
+on schematic netlists with estimated wire loads. The long whole-converter benches run the
+logic co-simulated from its RTL in Icarus, with the delays and edges of the kit's Liberty at
+each corner, and the decide and power benches run its synthesised gates on the kit's cell
+SPICE. The array is not drawn yet, the logic is not placed or routed, and the Python model
+is not written. Each row that is not met or not
 built yet is listed in `signoff/pending` with its figure or its reason.
 
 Block diagram
@@ -182,9 +185,10 @@ Each row's figure at each corner or sample, as its bench printed it in the same 
 Set-up and use
 --------------
 
-The project needs ngspice 45, xschem, Yosys, Verilator, Icarus Verilog, Python 3
-with pytest, the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges
-every figure against the specification's limits. Only a run whose last line is
+The project needs ngspice 45 with its XSPICE code models and Icarus shim (`ivlng`), xschem,
+Yosys, OpenSTA (`sta`), Verilator, Icarus Verilog, Python 3 with pytest, the sky130A kit under
+`PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the
+specification's limits. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
 
@@ -205,10 +209,10 @@ Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cells/` | leaf cells as xschem schematics, written by the device table beside each; the array netlist and its generator |
+| `cells/` | leaf cells as xschem schematics, edited by hand; the array netlist and its generator |
 | `umasar.spice` | the hand-written top level |
-| `rtl/` | the SAR logic in SystemVerilog, its synthesis script and the netlister onto the kit's cell SPICE |
-| `benches/` | transistor benches (ngspice decks and the whole-converter harness) and the logic bench |
+| `rtl/` | the SAR logic in SystemVerilog, its synthesis script, the netlister onto the kit's cell SPICE and the OpenSTA script that writes the co-simulated view of each corner |
+| `benches/` | transistor benches as ngspice decks, the post scripts that process their records, and the logic bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the bench processing, the logic benches and the planted faults |
 | `doc/` | design notes, the design review table and the performance record |
