@@ -1,5 +1,6 @@
-* the converter's pins behind the source impedances of its bench, for every whole-converter deck;
-* each deck adds its supply sources vdda_src and vddd_src, its inputs vinp_src and vinn_src and pd_src
+* the converter's pins behind the source impedances of its bench, for the whole-converter decks;
+* each deck adds its supply sources vdda_src and vddd_src, its inputs vinp_src and vinn_src, pd_src,
+* and the converter xdut on the pins
 
 .include $ROOT/umasar.spice
 
@@ -33,9 +34,6 @@ vdly1 dly1_src 0 {dly1*vddd}
 rdly1 dly1_src dly1 50
 vdly0 dly0_src 0 {dly0*vddd}
 rdly0 dly0_src dly0 50
-
-xdut vdda 0 vddd vssd vinp vinn vreft vcm vrefb clk pd dly1 dly0
-+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done umasar
 
 * output loads
 cl9 dout9 0 20f

@@ -4,6 +4,8 @@ convert: eleven DC inputs across and beyond the full scale, codes, settling and 
 .param l0=-0.84 l1=-0.76 l2=-0.57 l3=-0.38 l4=-0.19 l5=0 l6=0.19 l7=0.38 l8=0.57 l9=0.76 l10=0.84
 
 .include $ROOT/benches/bench_pins.spice
+xdut vdda 0 vddd vssd vinp vinn vreft vcm vrefb clk pd dly1 dly0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done umasar
 
 * each level is applied 20 ns after the previous sampling edge
 vinp vinp_src 0 pwl(0 {0.9+l0/2} 270n {0.9+l0/2} 271n {0.9+l1/2} 770n {0.9+l1/2} 771n {0.9+l2/2}

@@ -7,6 +7,8 @@ ramp: twelve DC inputs half an LSB apart across mid-scale
 .param dly1=0 dly0=1
 
 .include $ROOT/benches/bench_pins.spice
+xdut vdda 0 vddd vssd vinp vinn vreft vcm vrefb clk pd dly1 dly0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done umasar
 
 vdda vdda_src 0 {vdd}
 vddd vddd_src 0 {vddd}

@@ -10,6 +10,8 @@ ripple: mean-code shift near codes 341 and 682 under a square ripple on both sup
 .param ripple_phase=0
 
 .include $ROOT/benches/bench_pins.spice
+xdut vdda 0 vddd vssd vinp vinn vreft vcm vrefb clk pd dly1 dly0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done umasar
 
 * 50 mVpp at 10 MHz with 1 ns edges from 4.5 us; a series source slows every step several times
 * over, so the ripple rides on the supply sources themselves

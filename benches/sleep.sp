@@ -1,6 +1,8 @@
 sleep: VDDA current with PD high and CLK running
 
 .include $ROOT/benches/bench_pins.spice
+xdut vdda 0 vddd vssd vinp vinn vreft vcm vrefb clk pd dly1 dly0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done umasar
 
 vinp vinp_src 0 0.9
 vinn vinn_src 0 0.9

@@ -1,6 +1,8 @@
 wake: a +0.8 FS input converted before power-down and after its release
 
 .include $ROOT/benches/bench_pins.spice
+xdut vdda 0 vddd vssd vinp vinn vreft vcm vrefb clk pd dly1 dly0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done umasar
 
 * +0.8 of the full scale, 0.64 V differential, for the whole run
 vinp vinp_src 0 1.22

@@ -231,3 +231,39 @@ whose delays are those of 1.95 V. The logic's latency from STB to the switch dri
 therefore shorter there than in the gates, and that row's settling window is optimistic by
 the difference. The switch drivers and the delay cell are transistors in both views, so
 the rest of the window follows the supply.
+
+Co-simulated outputs late by half their edge
+--------------------------------------------
+
+The first decide run at tt found every output of the co-simulated logic about twice as late
+as the gates' (STB to CLKC 0.39 ns against 0.19 ns falling and 1.64 ns against 0.89 ns
+rising), and its tenth decision 9.5 ns late. The view applied the Liberty's delay, which
+ends where the output crosses half the supply, before starting the bridge's ramp, so each
+edge reached half the supply half a ramp late. The buffer's delay is now the Liberty's less
+half the ramp, and the tenth decision of the co-simulated view is within 1.3 % of the gates' at tt,
+0.5 % at ff_hot and 5.6 % at ss_cold (decide).
+
+Co-simulated delays against the kit's cell netlists
+---------------------------------------------------
+
+With the ramp corrected, the co-simulated view is still slower than the gates on the short
+paths: STB to the CLKC fall takes 0.24 ns against 0.19 ns at tt, and STB to the first
+movement of the 256 pair 0.89 to 1.07 ns against 0.61 to 0.83 ns, so delay_ratio reads 1.45
+at tt, 1.66 at ss_cold (whose Liberty is at -40 C) and 1.44 at ff_hot against the row's 1.2. The rising CLKC agrees within 4 %. OpenSTA
+reproduces the view's delays from the Liberty, so the view does what it is built to do. The
+gates run the kit's cell SPICE, which has no layout parasitics, while the Liberty was
+characterised with them, and the register's clock-to-output delay into a 33 fF net is where
+the two part most. Which of the two the silicon follows is not known here, and the row
+logic_views_delay stays pending with its figure, until the routed netlist of the OpenROAD
+flow, with its extracted wire capacitance, gives a gates view with layout parasitics.
+
+Code differences at residues within the margin
+----------------------------------------------
+
+The decide inputs sit a quarter LSB above codes 512, 341 and 682, so some of their last
+decisions see residues well under an LSB. In two runs at tt that differed only in the
+co-simulated converter beside it, the gates converter read 339 and then 340 for the same
+input, and the co-simulated one the other code. code_diff therefore counts a difference
+only where the two codes part at a decision whose residue is at least 0.2 LSB in one of the
+views, the same margin that wrong_decisions uses; codes that part within it differ by the
+simulator's rounding, not by the logic.

@@ -169,9 +169,10 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - a latent race in the macro
      - STB is buffered, and the CLKC gate takes its strobe from a leaf of the register's
        clock net.
-     - Row decision_capture (decide's capture_ns at every corner). The repair is not made
-       yet, and the row stands as pending while it fails. The run on the routed netlist
-       comes with the OpenROAD flow (pending item routed_logic).
+     - Row decision_capture (decide's capture_ns at every corner), met on the gates at
+       0.48, 0.76 and 0.36 ns at tt, ss_cold and ff_hot in single-bench runs. The repair is
+       not made yet (pending item review_repairs), and the run on the routed netlist comes
+       with the OpenROAD flow (pending item routed_logic).
    * - R21
      - boot_gate_stress failed at every corner, with 1.915 V on MPG at tt. The rising S edge
        kicks node P through the gates of MNPS and MPP while its only pull-up, the 0.5 µm MPP,
@@ -220,8 +221,10 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - Long benches run the logic co-simulated from its RTL with Liberty delays at each
        corner, the gates view runs where the logic's own timing or current is the figure,
        and every bench is a plain deck run by signoff.
-     - CI's wall time, recorded in Simulation cost, CI on eight cores. Rows
-       logic_views_agree and logic_views_delay. Every bench is a plain deck run by signoff.
+     - CI's wall time, recorded in Simulation cost, CI on eight cores. Row
+       logic_views_agree. Row logic_views_delay is not met (1.44 to 1.66 against 1.2) and is
+       pending, because the view follows the Liberty and the gates the kit's cell SPICE
+       (design notes). Every bench is a plain deck run by signoff.
    * - R26
      - Plain decks at a 0.2 ns step decided against residues of up to 0.87 LSB with either
        view of the logic, because the comparator's evaluation was crossed in a few steps.

@@ -9,10 +9,14 @@ set out $::env(OUT)
 set vvp [file normalize $::env(VVP)]
 set corner $::env(CORNER)
 
-# ngspice lower-cases the model line, file names included
+# ngspice lower-cases the model line, file names included, so a model under a path with
+# capitals is copied to a lower-case one named by its content
 if {$vvp ne [string tolower $vvp]} {
-    puts stderr "the Icarus model's path $vvp has upper-case letters, which ngspice would lose"
-    exit 1
+    set folder /tmp/umasar_cosim
+    file mkdir $folder
+    set copy $folder/[lindex [exec sha1sum $vvp] 0].vvp
+    file copy -force $vvp $copy
+    set vvp $copy
 }
 
 read_liberty $liberty
