@@ -100,7 +100,7 @@ save v(clk_g) v(done_g) v(xgates.rdy) v(xgates.stb) v(xgates.clkc) v(xgates.outp
 + v(dout9_g) v(dout8_g) v(dout7_g) v(dout6_g) v(dout5_g) v(dout4_g) v(dout3_g) v(dout2_g) v(dout1_g) v(dout0_g)
 + v(clk_c) v(done_c) v(xcosim.rdy) v(xcosim.stb) v(xcosim.clkc) v(xcosim.xcore.bp8) v(xcosim.xcore.bn8) v(xcosim.xcore.topp) v(xcosim.xcore.topn)
 + v(dout9_c) v(dout8_c) v(dout7_c) v(dout6_c) v(dout5_c) v(dout4_c) v(dout3_c) v(dout2_c) v(dout1_c) v(dout0_c)
-tran 0.1n 1605n 0 0.15n
+tran 0.1n 1605n 0 0.1n
 rusage everything
 set wr_singlescale
 set wr_vecnames

@@ -42,7 +42,7 @@ set num_threads=1
 set xtrtol=7
 save v(vinp_src) v(vinn_src) v(clk) v(xdut.clkc) v(xdut.xcore.topp) v(xdut.xcore.topn)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 0.1n 8605n 0 0.15n
+tran 0.1n 8605n 0 0.1n
 rusage everything
 set wr_singlescale
 set wr_vecnames
