@@ -194,9 +194,12 @@ With the co-simulated logic, trapezoidal integration and chgtol=1e-15, the conve
 tt decided every decision right with ngspice's default sparse solver and a 0.2 ns largest
 step, but KLU at the same step decided a residue of -0.38 LSB the wrong way, and a 0.5 ns
 step three residues of 0.5 to 1.4 LSB. The difference between the solvers is rounding in
-the comparator's regeneration, which the integration crosses in a few steps. The decks now
-use KLU with a 0.15 ns largest step, which decided every decision right at tt at less CPU
-than the sparse solver at 0.2 ns (Simulation cost, Transient settings).
+the comparator's regeneration, which the integration crosses in a few steps. KLU with a
+0.15 ns largest step then decided every decision right at all three corners, but once the
+co-simulated outputs were corrected (Co-simulated outputs late by half their edge) CI's run
+of that setting decided a residue of +0.51 LSB the wrong way at tt. The decks now take a
+0.1 ns largest step with KLU, which read the same codes as a relative tolerance of 1e-4 at
+about two thirds of its CPU (Simulation cost, Transient settings).
 
 Liberty corners of the co-simulated logic
 -----------------------------------------
@@ -267,3 +270,16 @@ input, and the co-simulated one the other code. code_diff therefore counts a dif
 only where the two codes part at a decision whose residue is at least 0.2 LSB in one of the
 views, the same margin that wrong_decisions uses; codes that part within it differ by the
 simulator's rounding, not by the logic.
+
+Co-simulated outputs at a fixed level
+-------------------------------------
+
+The co-simulated view drives each output to the nominal VDDD through its bridge, while a
+gate's high level follows its own supply. CLKC goes straight to the comparator's clock
+devices, so under the ripple bench the view holds the comparator's clock level still where
+the gates move it by the ripple's 50 mV. A view whose bridges drove a unit level that a
+behavioural source scaled by the VDDD pin was tried in a CI run of commit 83ad9f2: convert at
+ss_cold took 345 s, but at tt, at ff_hot and in every mismatch sample no convert run had
+finished after 12 minutes of CPU, against about 4 minutes expected, and the run was stopped.
+The view keeps the nominal level, and the ripple rows on it are listed as open (pending
+item ripple_logic_level).

@@ -230,9 +230,9 @@ A finding whose test comes with a part that is not built yet says so and stands 
        view of the logic, because the comparator's evaluation was crossed in a few steps.
      - lets wrong codes through
      - The transient's settings are chosen by measurement, and convert counts wrong
-       decisions. Trap with chgtol=1e-15, KLU and a 0.15 ns largest step decided all 110
-       decisions of the convert deck right at each of the three corners (Simulation cost,
-       Transient settings).
+       decisions. The decks take trap with chgtol=1e-15, KLU and a 0.1 ns largest step,
+       which read the codes of a relative tolerance of 1e-4 on the deck that a 0.15 ns step
+       had decided wrongly in CI (Simulation cost, Transient settings).
      - Row wrong_decisions (convert's wrong_decisions, counted from 0.2 LSB) at every
        corner.
    * - R27

@@ -79,18 +79,69 @@ Every run used trapezoidal integration. CPU is the run's ``Total analysis time``
      - 0
      - 194
 
-Every whole-converter deck uses the last setting (``benches/bench_pins.spice`` and each
-deck's ``tran`` line), and the row wrong_decisions holds it at every corner. The same
-setting decided all 110 decisions right at ss_cold and at ff_hot (200 s and 196 s), and the
-planted fault that puts the convert deck back to a 0.5 ns step read four wrong decisions
-at tt. The decks were run by hand from the run folders that ``signoff sim`` wrote, with
-the setting edited in ``run.sp``::
+These runs used the first co-simulated view, whose outputs were half an edge late (design
+notes). With that corrected, the CI run of commit eb4d59a at KLU and 0.15 ns decided a
+residue of +0.51 LSB the wrong way in the convert deck at tt. Its deck was run again with
+each of the settings below (ten of its 110 decisions see residues within 0.5 LSB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - solver
+     - largest step
+     - tolerances
+     - wrong decisions
+     - CPU (s, eleven conversions)
+   * - KLU
+     - 0.15 ns
+     - chgtol=1e-15 (as in CI)
+     - 1 (residue of +0.51 LSB)
+     - not recorded
+   * - KLU
+     - 0.15 ns
+     - chgtol=1e-15, reltol=1e-4
+     - 0
+     - 340
+   * - KLU
+     - 0.15 ns
+     - chgtol=1e-15, reltol=3e-4
+     - 0
+     - 254
+   * - KLU
+     - 0.15 ns
+     - chgtol=1e-16
+     - 0
+     - 233
+   * - KLU
+     - 0.1 ns
+     - chgtol=1e-15
+     - 0
+     - 234
+   * - KLU
+     - 0.1 ns
+     - chgtol=1e-16
+     - 0
+     - 270
+
+The run at a relative tolerance of 1e-4 is taken as the reference. The 0.1 ns step read
+its codes exactly; chgtol=1e-16 differed at mid-scale, where the first residue is 0.0 LSB.
+The same CI run read a ripple shift of 1.0 LSB at mismatch sample 1, whose comparator offset
+is about 9 LSB, so that several of its decisions fall within an LSB of the shifted threshold.
+Run again, that deck read 0.25 LSB at a 0.1 ns step (348 s for seventeen conversions), 0.5
+at chgtol=1e-16 (339 s) and 0.5 with both (413 s): at that sample the figure moves by a
+quarter to three quarters of an LSB with the setting.
+
+Every whole-converter deck on the co-simulated logic, and decide, use KLU, chgtol=1e-15 and
+a 0.1 ns largest step (``benches/bench_pins.spice`` and each deck's ``tran`` line), and the
+row wrong_decisions holds it at every corner. The planted fault that puts the convert deck
+back to a 0.5 ns step read four wrong decisions at tt. The decks were run by hand from the
+run folders that ``signoff sim`` or CI wrote, with the setting edited in ``run.sp``::
 
     signoff sim signoff/umasar.toml convert --corner tt --samples 0 --at dly0=1 --at vdd=1.8 --at vddd=1.8 --out /tmp/sim_conv
     cd RUN_FOLDER && ngspice -b run.sp
 
 The decide deck, which holds both views, took 968 s at tt with the sparse solver at 0.2 ns
-and 592 s with KLU at 0.15 ns, and uses the latter. The power deck keeps a 0.2 ns step,
+and 592 s with KLU at 0.15 ns. The power deck keeps a 0.2 ns step,
 because at 1 ns the reference currents ring and read about ten times high; sleep converts
 nothing and takes a 1 ns step, which read its current 4.6 % above a 0.2 ns run.
 
@@ -99,8 +150,9 @@ Cost of a conversion
 
 Each figure is the deck's ``Total analysis time`` over its conversions, for runs of
 ``signoff sim signoff/umasar.toml BENCH --corner CORNER --samples 0`` with four to seven
-other runs sharing the machine (alone below), and for the runs inside CI (CI on eight
-cores).
+other runs sharing the machine (alone below). The co-simulated rows ran at a 0.15 ns
+step, about a fifth cheaper than the 0.1 ns that the decks now take (Transient settings);
+the decide rows ran at 0.15 ns too. The runs inside CI are in CI on eight cores.
 
 .. list-table::
    :header-rows: 1

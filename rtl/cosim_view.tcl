@@ -119,9 +119,7 @@ puts $file "alogic \[[join [lmap name $inputs {string tolower d_$name}]]\] \[[jo
 puts $file ".model sar_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-12"
 
 # the Liberty's delay ends where the output crosses half the supply, half way along the
-# bridge's ramp, so the ramp's first half is taken off the buffer's delay; each bridge
-# drives a unit level that a source scales by VDDD, because a gate's high level follows its
-# supply and the ripple bench moves it
+# bridge's ramp, so the ramp's first half is taken off the buffer's delay
 puts $file "* delays and edges from the Liberty, 0 to 100 % ramps for its 20 to 80 % slews"
 foreach name $outputs {
     set lower [string tolower $name]
@@ -132,9 +130,8 @@ foreach name $outputs {
     set fall [expr {max([edge_delay $name fall] - $fall_slew / 2, 0.001)}]
     puts $file [format "adly_%s r_%s d_%s dly_%s" $lower $lower $lower $lower]
     puts $file [format ".model dly_%s d_buffer(rise_delay=%.4gn fall_delay=%.4gn)" $lower $rise $fall]
-    puts $file [format "aout_%s \[d_%s\] \[u_%s\] out_%s" $lower $lower $lower $lower]
-    puts $file [format "bout_%s %s VSSD v=v(u_%s)*v(VDDD,VSSD)" $lower $name $lower]
-    puts $file [format ".model out_%s dac_bridge(out_low=0 out_high=1 t_rise=%.4gn t_fall=%.4gn)" \
+    puts $file [format "aout_%s \[d_%s\] \[%s\] out_%s" $lower $lower $name $lower]
+    puts $file [format ".model out_%s dac_bridge(out_low=0 out_high={vddd} t_rise=%.4gn t_fall=%.4gn)" \
         $lower $rise_slew $fall_slew]
 }
 puts $file ".ends umasar_sar"
