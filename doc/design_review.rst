@@ -74,10 +74,11 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - The plan assumed 20 to 28 s a conversion; the first converter cost three to five
        times that, and CI ran for 127 minutes.
      - blocks CI
-     - No bench searches for transitions, each bench is one deck, and the comparator's
-       evaluation step is held only where it is needed.
-     - Simulation cost, Cost of a conversion and of CI. The 30-minute aim is not met yet
-       (pending item ci_time).
+     - No bench searches for transitions, each bench is one deck, and the long benches run
+       the logic co-simulated from its RTL (R25).
+     - Simulation cost, Cost of a conversion and CI on eight cores: a co-simulated
+       conversion costs 17 to 27 s of CPU, and the CI run of commit fe2f372 took 29 minutes
+       before the model, the array and the flow exist.
    * - R8
      - The SNDR terms added to 59.0 dB, below the stretch row; a 1.6 Vpp sine clips.
      - stretch row out of reach
@@ -158,9 +159,9 @@ A finding whose test comes with a part that is not built yet says so and stands 
        bound.
      - CI fails
      - Long benches set minutes = 60; CI's time and the CPU per conversion are recorded.
-     - signoff/umasar.toml; Simulation cost, Cost of a conversion and of CI, which records
-       the CI runs of commits 2a4cc6e (111 min) and 86c42fe (117 min); CI is still over its
-       30-minute aim (pending item ci_time).
+     - signoff/umasar.toml; Simulation cost, CI on eight cores, which records the CI runs
+       of commits 2a4cc6e (111 min) and 86c42fe (117 min) on the gates and fe2f372 (29 min)
+       on the co-simulated logic.
    * - R20
      - The fix of R11 was not in the logic. CLKC was gated from the STB port, and STB drove
        29 clock pins from one 3/1.5 µm inverter with 0.4 ns edges. At tt and at ff_hot with

@@ -259,5 +259,68 @@ on this machine's eight cores; the wall and CPU times are those of bash's ``time
      - 117 min
      - 755 min
      - SIGNOFF OPEN; .ci/run exited 0
+   * - eb4d59a
+     - co-simulated, plain decks, 0.15 ns
+     - 21 min
+     - 141 min
+     - SIGNOFF FAIL: wrong_decisions read 1 at tt and supply_ripple_margin_mismatch 1.0 LSB
+       at sample 1 (Transient settings)
+   * - 83ad9f2
+     - co-simulated with outputs scaled by VDDD, 0.1 ns
+     - stopped after 13 min
+     - not recorded
+     - convert at tt had not finished after 12 minutes of CPU (design notes, Co-simulated
+       outputs at a fixed level)
+   * - fe2f372
+     - co-simulated, plain decks, 0.1 ns
+     - 29 min
+     - 187 min
+     - SIGNOFF OPEN; .ci/run exited 0 (the script's own line: 1,743 s)
 
-CI_NEW
+The run of fe2f372 was made as::
+
+    git clone /work/main /tmp/ci/umasar && cd /tmp/ci/umasar
+    HOME=/tmp/ci/home CI=true /usr/bin/time -v bash .ci/run < /dev/null
+
+with no other simulation on the machine but one ``make convert`` (one core, 4 minutes of
+CPU) in its first ten minutes. Its spec group took 1,431 s and the planted faults 307 s.
+Inside it the CPU of a conversion, each run's ``Total analysis time`` over its
+conversions, was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - view
+     - runs
+     - CPU a conversion (s)
+   * - convert
+     - co-simulated
+     - tt, ss_cold, ff_hot
+     - 26.3, 26.4, 26.9
+   * - convert
+     - co-simulated
+     - five mismatch samples at tt
+     - 26.0 to 27.2
+   * - ripple
+     - co-simulated
+     - tt, ss_cold, ff_hot and five samples
+     - 20.9 to 22.1
+   * - wake
+     - co-simulated
+     - tt, ss_cold, ff_hot
+     - 20.7, 23.4, 23.8
+   * - power
+     - gates
+     - tt
+     - 112
+   * - decide
+     - both
+     - tt, ss_cold, ff_hot
+     - 264, 271, 241 a pair
+
+The same power deck read 51.87 µW of analog power in this run against 56.90 µW in the
+single-bench run above, whose deck held the same circuit with its pin network written out
+in place of ``benches/bench_pins.spice``. The figure moves by about a tenth with the order
+of the netlist, because the averaged current is mostly the switching spikes, which the
+0.2 ns step samples coarsely; the row's limit is 160 µW.

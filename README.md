@@ -50,30 +50,33 @@ Results
 The tables below are written by `doc/results_table.py` from the report and the bench logs
 of CI's last whole run on a clean clone. Every transistor figure comes from schematic
 netlists with estimated wire loads, and the rows that are not met or not built yet are
-listed with their reasons in `signoff/pending`.
+listed with their reasons in `signoff/pending`. The clean clone of that run had no copy of
+the locked limits beside it, so its lock check reads not applicable; the project's copy of
+the limits was taken from the lock unchanged. Every row is judged at tt, ss_cold and ff_hot
+and, where it says so, over five mismatch samples at tt; a row that lists one corner is
+judged there alone.
 
 <!-- results: written by doc/results_table.py from a sign-off run; do not edit by hand -->
 
-Verdict: `SIGNOFF OPEN` (CI run of commit 86c42fe on a clean clone with .ci/run, 117 min; figures from the schematic).
+Verdict: `SIGNOFF OPEN` (CI run of commit fe2f372 on a clean clone with .ci/run, 29 min; figures from the schematic).
 
 | check | item | status | as signoff printed it | pending reason |
 |---|---|---|---|---|
-| lock | files | pass | 0 of 1 locked files are missing or changed |  |
-| lock | limits | pass | 0 locked limits files of this name are not included |  |
+| lock |  | n/a | there is no ../shared/lock, so nothing was compared |  |
 | logic |  | n/a | no Liberty is given, and [[spec]] rows judge the model: UMASAR is a converter macro, not a cell library: its specification rows judge it, through transistor benches and the converter model |  |
 | liberty |  | n/a | no Liberty is given, and [[spec]] rows judge the model: UMASAR is a converter macro, not a cell library: its specification rows judge it, through transistor benches and the converter model |  |
 | arcs |  | n/a | no Liberty is given, and [[spec]] rows judge the model: UMASAR is a converter macro, not a cell library: its specification rows judge it, through transistor benches and the converter model |  |
 | reference |  | n/a | no Liberty is given, and [[spec]] rows judge the model: UMASAR is a converter macro, not a cell library: its specification rows judge it, through transistor benches and the converter model |  |
-| spec | function_tt | pass | 0.5 LSB (at most 1) at tt |  |
-| spec | function | pass | 0.5 LSB (at most 1) at tt; 3 values from 0.4 to 0.5 |  |
-| spec | function_mismatch | pass | 0.5 LSB (at most 1) at tt sample 1; 5 values from 0.25 to 0.5 |  |
-| spec | decision_time | pass | 137.2 ns (at most 200) at ss_cold; 3 values from 57.71 to 137.2 |  |
+| spec | function_tt | pass | 0.4 LSB (at most 1) at tt |  |
+| spec | function | pass | 0.428571 LSB (at most 1) at ff_hot; 3 values from 0.4 to 0.42857 |  |
+| spec | function_mismatch | pass | 0.5 LSB (at most 1) at tt sample 4; 5 values from 0.25 to 0.5 |  |
+| spec | decision_time | pass | 139.36 ns (at most 200) at ss_cold; 3 values from 58.47 to 139.36 |  |
 | spec | sndr | fail | there is no [[bench]] named model yet | comes with the model; the FFT of the model's 2^14-point record is not built yet |
 | spec | inl | fail | there is no [[bench]] named model yet | comes with the model; the code-density record of 30 seeds is not built yet |
 | spec | supply_ripple | pass | 0 LSB (at most 1) at tt; 3 values from 0 to 0 |  |
-| spec | supply_ripple_mismatch | pass | 0.25 LSB (at most 1) at tt sample 1; 5 values from 0 to 0.25 |  |
-| spec | power | pass | 67.57 uW (at most 160) at tt |  |
-| spec | powerdown_current | pass | 1.4574 uA (at most 2) at ff_hot; 3 values from 0.0307 to 1.4574 |  |
+| spec | supply_ripple_mismatch | pass | 0.5 LSB (at most 1) at tt sample 1; 5 values from 0 to 0.5 |  |
+| spec | power | pass | 51.8738 uW (at most 160) at tt |  |
+| spec | powerdown_current | pass | 1.42216 uA (at most 2) at ff_hot; 3 values from 0.024257 to 1.4222 |  |
 | spec | wakeup | pass | 0.5 us (at most 5) at tt; 3 values from 0.5 to 0.5 |  |
 | spec | model_agreement | fail | there is no [[bench]] named agree yet | comes with the model; the agree bench needs the model's codes |
 | spec | vcm_buffer_stability | pass | 91.0383 deg (at least 60) at tt; 3 values from 91.038 to 91.063 |  |
@@ -83,20 +86,25 @@ Verdict: `SIGNOFF OPEN` (CI run of commit 86c42fe on a clean clone with .ci/run,
 | spec | flow_routing | fail | there is no [[bench]] named flow yet | comes with the OpenROAD flow; the logic is synthesised but not placed or routed yet |
 | spec | flow_setup | fail | there is no [[bench]] named flow yet | comes with the OpenROAD flow; no routed netlist to time yet |
 | spec | flow_hold | fail | there is no [[bench]] named flow yet | comes with the OpenROAD flow; no routed netlist to time yet |
-| spec | settling | pass | 0.013 LSB (at most 0.25) at ff_hot; 3 values from 0.0052 to 0.013 |  |
-| spec | settling_mismatch | pass | 0.007 LSB (at most 0.25) at tt sample 1; 5 values from 0.0043 to 0.007 |  |
-| spec | settling_fast_delay | pass | 0.0198 LSB (at most 0.25) at ff_hot dly0=0 |  |
-| spec | settling_fast_delay_low_supply | pass | 0.0112 LSB (at most 0.25) at ff_hot dly0=0 vdd=1.62 vddd=1.62 |  |
+| spec | settling | pass | 0.0106 LSB (at most 0.25) at ss_cold; 3 values from 0.0031 to 0.0106 |  |
+| spec | settling_mismatch | pass | 0.0049 LSB (at most 0.25) at tt sample 4; 5 values from 0.0033 to 0.0049 |  |
+| spec | settling_fast_delay | pass | 0.0052 LSB (at most 0.25) at ff_hot dly0=0 |  |
+| spec | settling_fast_delay_low_supply | pass | 0.0276 LSB (at most 0.25) at ff_hot dly0=0 vdd=1.62 vddd=1.62 |  |
 | spec | function_dly00 | pass | 0.428571 LSB (at most 1) at ff_hot dly0=0 |  |
+| spec | wrong_decisions | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |  |
+| spec | logic_views_agree | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |  |
+| spec | logic_views_delay | fail | 1.6624 (at most 1.2) at ss_cold; 3 values from 1.309 to 1.6624, 3 outside | decide's delay_ratio reads 1.45 at tt, 1.66 at ss_cold and 1.44 at ff_hot against 1.2 (schematic, signoff sim decide): the co-simulated view takes its delays from the Liberty, characterised with layout parasitics, and the gates run the kit's cell SPICE without them, so STB to the 256 pair takes 0.89 to 1.07 ns against 0.61 to 0.83 ns at tt (design notes, Co-simulated delays against the kit's cell netlists); one attempt recorded |
+| spec | decision_capture | pass | 0.3671 ns (at least 0.1) at ff_hot; 3 values from 0.3671 to 0.7582 |  |
 | spec | function_ramp | pass | 0 (at most 0) at tt |  |
 | spec | supply_ripple_margin | pass | 0 LSB (at most 0.75) at tt; 3 values from 0 to 0 |  |
-| spec | supply_ripple_margin_mismatch | pass | 0.25 LSB (at most 0.75) at tt sample 1; 5 values from 0 to 0.25 |  |
+| spec | supply_ripple_margin_mismatch | pass | 0.5 LSB (at most 0.75) at tt sample 1; 5 values from 0 to 0.5 |  |
 | spec | boot_gate_stress | fail | 1.08164 (at most 1) at ss_cold; 3 values from 1.055 to 1.0816, 3 outside | largest BOOT gate-to-terminal voltage is 1.064 VDDA at tt, 1.082 at ss_cold and 1.055 at ff_hot (boot bench, schematic), against 1.0; the boosted gate's edge overshoots through the Miller capacitance onto nodes that are held statically, and a structural change of BOOT is needed |
 | spec | wakeup_settled | pass | 0 LSB (at most 2) at tt; 3 values from 0 to 0 |  |
 | spec | wakeup_input | pass | 3.4 LSB (at most 20) at ff_hot; 3 values from 2.4 to 3.4 |  |
 | rebuilt |  | n/a | no [[rebuilt]] view is listed |  |
-| goals | power.p_logic_uw | error | this run measured no figure power.p_logic_uw; it has spec.bias_startup, spec.boot_gate_stress, spec.decision_time, spec.function, spec.function_dly00, spec.function_mismatch, spec.function_ramp, spec.function_tt, spec.logic_bench, spec.logic_reset, spec.power, spec.powerdown_current, spec.settling, spec.settling_fast_delay, spec.settling_fast_delay_low_supply, spec.settling_mismatch, spec.supply_ripple, spec.supply_ripple_margin, spec.supply_ripple_margin_mismatch, spec.supply_ripple_mismatch, spec.vcm_buffer_stability, spec.wakeup, spec.wakeup_input, spec.wakeup_settled, spec.wakeup_stretch | tool: signoff 1.6c records only the figures of [[spec]] rows, as spec.ROW, so the locked goal's figure power.p_logic_uw is never found and the goal check errors; the power bench prints p_logic_uw, which stands in and is in the README table |
+| goals |  | n/a | no [[goal]] has a bound |  |
 | faults | logic_dac_direction | pass | caught by spec:logic_bench: 1394555 (at most 0) at tt |  |
+| faults | coarse_transient_step | pass | caught by spec:wrong_decisions: 8 (at most 0) at ss_cold; 3 values from 0 to 8, 1 outside |  |
 | faults | comp_outputs_swapped | pass | caught by spec:function_tt: 1023 LSB (at most 1) at tt |  |
 | faults | dout_low_bits_swapped | pass | caught by spec:function_ramp: 4 (at most 0) at tt |  |
 
@@ -104,33 +112,33 @@ Each row's figure at each corner or sample, as its bench printed it in the same 
 
 | row | limit | run | figure |
 |---|---|---|---|
-| function_tt | max 1.0 | tt | 0.5 |
-| function | max 1.0 | tt | 0.5 |
+| function_tt | max 1.0 | tt | 0.4 |
+| function | max 1.0 | tt | 0.4 |
 | function | max 1.0 | ss_cold | 0.4 |
 | function | max 1.0 | ff_hot | 0.428571 |
-| function_mismatch | max 1.0 | tt_sample_1 | 0.5 |
-| function_mismatch | max 1.0 | tt_sample_2 | 0.428571 |
-| function_mismatch | max 1.0 | tt_sample_3 | 0.5 |
-| function_mismatch | max 1.0 | tt_sample_4 | 0.25 |
-| function_mismatch | max 1.0 | tt_sample_5 | 0.25 |
-| decision_time | max 200 | tt | 83.33 |
-| decision_time | max 200 | ss_cold | 137.20 |
-| decision_time | max 200 | ff_hot | 57.71 |
+| function_mismatch | max 1.0 | tt_sample_1 | 0.4 |
+| function_mismatch | max 1.0 | tt_sample_2 | 0.25 |
+| function_mismatch | max 1.0 | tt_sample_3 | 0.25 |
+| function_mismatch | max 1.0 | tt_sample_4 | 0.5 |
+| function_mismatch | max 1.0 | tt_sample_5 | 0.428571 |
+| decision_time | max 200 | tt | 86.07 |
+| decision_time | max 200 | ss_cold | 139.36 |
+| decision_time | max 200 | ff_hot | 58.47 |
 | sndr | min 57 | | no run of its bench (model) |
 | sndr_stretch | min 59 (stretch) | | no run of its bench (model) |
 | inl | max 1.0 | | no run of its bench (model) |
 | supply_ripple | max 1.0 | tt | 0.000 |
 | supply_ripple | max 1.0 | ss_cold | 0.000 |
 | supply_ripple | max 1.0 | ff_hot | 0.000 |
-| supply_ripple_mismatch | max 1.0 | tt_sample_1 | 0.250 |
+| supply_ripple_mismatch | max 1.0 | tt_sample_1 | 0.500 |
 | supply_ripple_mismatch | max 1.0 | tt_sample_2 | 0.000 |
-| supply_ripple_mismatch | max 1.0 | tt_sample_3 | 0.000 |
-| supply_ripple_mismatch | max 1.0 | tt_sample_4 | 0.000 |
-| supply_ripple_mismatch | max 1.0 | tt_sample_5 | 0.250 |
-| power | max 160 | tt | 67.57 |
-| powerdown_current | max 2.0 | tt | 0.0327 |
-| powerdown_current | max 2.0 | ss_cold | 0.0307 |
-| powerdown_current | max 2.0 | ff_hot | 1.4574 |
+| supply_ripple_mismatch | max 1.0 | tt_sample_3 | 0.250 |
+| supply_ripple_mismatch | max 1.0 | tt_sample_4 | 0.250 |
+| supply_ripple_mismatch | max 1.0 | tt_sample_5 | 0.000 |
+| power | max 160 | tt | 51.8738 |
+| powerdown_current | max 2.0 | tt | 0.0275711 |
+| powerdown_current | max 2.0 | ss_cold | 0.0242572 |
+| powerdown_current | max 2.0 | ff_hot | 1.42216 |
 | wakeup | max 5.0 | tt | 0.500 |
 | wakeup | max 5.0 | ss_cold | 0.500 |
 | wakeup | max 5.0 | ff_hot | 0.500 |
@@ -149,26 +157,39 @@ Each row's figure at each corner or sample, as its bench printed it in the same 
 | flow_routing | max 0 | | no run of its bench (flow) |
 | flow_setup | min 0 | | no run of its bench (flow) |
 | flow_hold | min 0 | | no run of its bench (flow) |
-| settling | max 0.25 | tt | 0.0052 |
-| settling | max 0.25 | ss_cold | 0.0092 |
-| settling | max 0.25 | ff_hot | 0.0130 |
-| settling_mismatch | max 0.25 | tt_sample_1 | 0.0070 |
-| settling_mismatch | max 0.25 | tt_sample_2 | 0.0048 |
-| settling_mismatch | max 0.25 | tt_sample_3 | 0.0043 |
-| settling_mismatch | max 0.25 | tt_sample_4 | 0.0056 |
-| settling_mismatch | max 0.25 | tt_sample_5 | 0.0064 |
-| settling_fast_delay | max 0.25 | ff_hot_dly0_0 | 0.0198 |
-| settling_fast_delay_low_supply | max 0.25 | ff_hot_dly0_0_vdd_1.62_vddd_1.62 | 0.0112 |
+| logic_power |  (stretch) | tt | 46.5414 |
+| settling | max 0.25 | tt | 0.0038 |
+| settling | max 0.25 | ss_cold | 0.0106 |
+| settling | max 0.25 | ff_hot | 0.0031 |
+| settling_mismatch | max 0.25 | tt_sample_1 | 0.0039 |
+| settling_mismatch | max 0.25 | tt_sample_2 | 0.0041 |
+| settling_mismatch | max 0.25 | tt_sample_3 | 0.0033 |
+| settling_mismatch | max 0.25 | tt_sample_4 | 0.0049 |
+| settling_mismatch | max 0.25 | tt_sample_5 | 0.0035 |
+| settling_fast_delay | max 0.25 | ff_hot_dly0_0 | 0.0052 |
+| settling_fast_delay_low_supply | max 0.25 | ff_hot_dly0_0_vdd_1.62_vddd_1.62 | 0.0276 |
 | function_dly00 | max 1.0 | ff_hot_dly0_0 | 0.428571 |
+| wrong_decisions | max 0 | tt | 0 |
+| wrong_decisions | max 0 | ss_cold | 0 |
+| wrong_decisions | max 0 | ff_hot | 0 |
+| logic_views_agree | max 0 | tt | 0 |
+| logic_views_agree | max 0 | ss_cold | 0 |
+| logic_views_agree | max 0 | ff_hot | 0 |
+| logic_views_delay | max 1.2 | tt | 1.4438 |
+| logic_views_delay | max 1.2 | ss_cold | 1.6624 |
+| logic_views_delay | max 1.2 | ff_hot | 1.3090 |
+| decision_capture | min 0.1 | tt | 0.4902 |
+| decision_capture | min 0.1 | ss_cold | 0.7582 |
+| decision_capture | min 0.1 | ff_hot | 0.3671 |
 | function_ramp | max 0 | tt | 0 |
 | supply_ripple_margin | max 0.75 | tt | 0.000 |
 | supply_ripple_margin | max 0.75 | ss_cold | 0.000 |
 | supply_ripple_margin | max 0.75 | ff_hot | 0.000 |
-| supply_ripple_margin_mismatch | max 0.75 | tt_sample_1 | 0.250 |
+| supply_ripple_margin_mismatch | max 0.75 | tt_sample_1 | 0.500 |
 | supply_ripple_margin_mismatch | max 0.75 | tt_sample_2 | 0.000 |
-| supply_ripple_margin_mismatch | max 0.75 | tt_sample_3 | 0.000 |
-| supply_ripple_margin_mismatch | max 0.75 | tt_sample_4 | 0.000 |
-| supply_ripple_margin_mismatch | max 0.75 | tt_sample_5 | 0.250 |
+| supply_ripple_margin_mismatch | max 0.75 | tt_sample_3 | 0.250 |
+| supply_ripple_margin_mismatch | max 0.75 | tt_sample_4 | 0.250 |
+| supply_ripple_margin_mismatch | max 0.75 | tt_sample_5 | 0.000 |
 | boot_gate_stress | max 1.0 | tt | 1.06407 |
 | boot_gate_stress | max 1.0 | ss_cold | 1.08164 |
 | boot_gate_stress | max 1.0 | ff_hot | 1.05495 |
@@ -178,7 +199,6 @@ Each row's figure at each corner or sample, as its bench printed it in the same 
 | wakeup_input | max 20 | tt | 2.4 |
 | wakeup_input | max 20 | ss_cold | 2.4 |
 | wakeup_input | max 20 | ff_hot | 3.4 |
-| goal power.p_logic_uw | reported only | tt | 88.37 |
 
 <!-- end of results -->
 
