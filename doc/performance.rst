@@ -276,6 +276,11 @@ on this machine's eight cores; the wall and CPU times are those of bash's ``time
      - 29 min
      - 187 min
      - SIGNOFF OPEN; .ci/run exited 0 (the script's own line: 1,743 s)
+   * - 301e90b
+     - as fe2f372; only the documents and the pending list differ
+     - 27 min
+     - 176 min
+     - SIGNOFF OPEN; .ci/run exited 0 (1,606 s), the machine otherwise idle
 
 The run of fe2f372 was made as::
 
