@@ -42,7 +42,7 @@ GATES = view("xgates", "_g")
 GATES["outp"] = "v(xgates.outp)"
 GATES["outn"] = "v(xgates.outn)"
 COSIM = view("xcosim", "_c")
-NAMES = [name for names in (GATES, COSIM) for name in names.values()]
+NAMES = [name for names in (GATES, COSIM) for key, name in names.items() if key not in ("topp", "topn")]
 
 
 def departure(time, values, start, stop, threshold):
@@ -123,25 +123,10 @@ def worst_tenth(times, forced=FORCED_NS):
     return max(forced if time is None else time for time in times)
 
 
-def code_difference(first, second, first_residues, second_residues, margin=records.DECISION_MARGIN_LSB * records.LSB):
-    """Largest code difference between the views, by conversion.
-
-    Two codes that part at a decision whose residue lies within the margin in both views
-    differ by the simulator's rounding, not by the logic, as wrong_decisions counts them.
-    """
-    if not first or not len(first) == len(second) == len(first_residues) == len(second_residues):
+def code_difference(first, second):
+    if not first or len(first) != len(second):
         raise records.RecordError(f"{len(first)} and {len(second)} codes to compare")
-    worst = 0
-    for one, other, one_residues, other_residues in zip(first, second, first_residues, second_residues):
-        if one == other:
-            continue
-        decision = records.BITS - (one ^ other).bit_length() + 1
-        if len(one_residues) < decision or len(other_residues) < decision:
-            raise records.RecordError(f"no residue for decision {decision}")
-        if abs(one_residues[decision - 1]) < margin and abs(other_residues[decision - 1]) < margin:
-            continue
-        worst = max(worst, abs(one - other))
-    return worst
+    return max(abs(one - other) for one, other in zip(first, second))
 
 
 def capture_margin(delays, hold):
@@ -295,8 +280,6 @@ def figures(record, vdd, vddd, liberty_text):
     cosim_codes = records.read_codes(record, CONVERSIONS, vddd, COSIM)
     gates_tenth = records.tenth_decisions(record, CONVERSIONS, vdd, vddd, GATES)
     cosim_tenth = records.tenth_decisions(record, CONVERSIONS, vdd, vddd, COSIM)
-    gates_residues = [records.residues(record, conversion, vddd, GATES) for conversion in range(CONVERSIONS)]
-    cosim_residues = [records.residues(record, conversion, vddd, COSIM) for conversion in range(CONVERSIONS)]
     gates_delays, cosim_delays = [], []
     capture, slews = [], []
     for conversion in range(CONVERSIONS):
@@ -321,7 +304,7 @@ def figures(record, vdd, vddd, liberty_text):
         "hold_ns": hold,
         "least_capture_ns": min(capture),
         "t10_ns": worst_tenth(gates_tenth),
-        "code_diff": code_difference(gates_codes, cosim_codes, gates_residues, cosim_residues),
+        "code_diff": code_difference(gates_codes, cosim_codes),
         "delay_ratio": view_ratio(gates_delays, cosim_delays),
         "capture_ns": capture_margin(capture, hold),
     }

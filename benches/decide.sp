@@ -96,18 +96,18 @@ cldone_c done_c 0 20f
 set num_threads=1
 set xtrtol=7
 save v(clk_g) v(done_g) v(xgates.rdy) v(xgates.stb) v(xgates.clkc) v(xgates.outp) v(xgates.outn)
-+ v(xgates.xcore.bp8) v(xgates.xcore.bn8) v(xgates.xcore.topp) v(xgates.xcore.topn)
++ v(xgates.xcore.bp8) v(xgates.xcore.bn8)
 + v(dout9_g) v(dout8_g) v(dout7_g) v(dout6_g) v(dout5_g) v(dout4_g) v(dout3_g) v(dout2_g) v(dout1_g) v(dout0_g)
-+ v(clk_c) v(done_c) v(xcosim.rdy) v(xcosim.stb) v(xcosim.clkc) v(xcosim.xcore.bp8) v(xcosim.xcore.bn8) v(xcosim.xcore.topp) v(xcosim.xcore.topn)
++ v(clk_c) v(done_c) v(xcosim.rdy) v(xcosim.stb) v(xcosim.clkc) v(xcosim.xcore.bp8) v(xcosim.xcore.bn8)
 + v(dout9_c) v(dout8_c) v(dout7_c) v(dout6_c) v(dout5_c) v(dout4_c) v(dout3_c) v(dout2_c) v(dout1_c) v(dout0_c)
 tran 0.1n 1605n 0 0.1n
 rusage everything
 set wr_singlescale
 set wr_vecnames
 wrdata decide.dat v(clk_g) v(done_g) v(xgates.rdy) v(xgates.stb) v(xgates.clkc) v(xgates.outp) v(xgates.outn)
-+ v(xgates.xcore.bp8) v(xgates.xcore.bn8) v(xgates.xcore.topp) v(xgates.xcore.topn)
++ v(xgates.xcore.bp8) v(xgates.xcore.bn8)
 + v(dout9_g) v(dout8_g) v(dout7_g) v(dout6_g) v(dout5_g) v(dout4_g) v(dout3_g) v(dout2_g) v(dout1_g) v(dout0_g)
-+ v(clk_c) v(done_c) v(xcosim.rdy) v(xcosim.stb) v(xcosim.clkc) v(xcosim.xcore.bp8) v(xcosim.xcore.bn8) v(xcosim.xcore.topp) v(xcosim.xcore.topn)
++ v(clk_c) v(done_c) v(xcosim.rdy) v(xcosim.stb) v(xcosim.clkc) v(xcosim.xcore.bp8) v(xcosim.xcore.bn8)
 + v(dout9_c) v(dout8_c) v(dout7_c) v(dout6_c) v(dout5_c) v(dout4_c) v(dout3_c) v(dout2_c) v(dout1_c) v(dout0_c)
 quit
 .endc

@@ -238,21 +238,25 @@ the rest of the window follows the supply.
 Co-simulated outputs late by half their edge
 --------------------------------------------
 
-The first decide run at tt found every output of the co-simulated logic about twice as late
-as the gates' (STB to CLKC 0.39 ns against 0.19 ns falling and 1.64 ns against 0.89 ns
-rising), and its tenth decision 9.5 ns late. The view applied the Liberty's delay, which
+The first decide run at tt (a single-bench run of ``signoff sim``, schematic, sparse solver
+at a 0.2 ns step) found every output of the co-simulated logic about twice as late as the
+gates' (STB to CLKC 0.39 ns against 0.19 ns falling and 1.64 ns against 0.89 ns rising), and
+its tenth decision 9.5 ns late. The view applied the Liberty's delay, which
 ends where the output crosses half the supply, before starting the bridge's ramp, so each
 edge reached half the supply half a ramp late. The buffer's delay is now the Liberty's less
-half the ramp, and the tenth decision of the co-simulated view is within 1.3 % of the gates' at tt,
-0.5 % at ff_hot and 5.6 % at ss_cold (decide).
+half the ramp. In the CI run of commit 301e90b (schematic) the tenth decision of the
+co-simulated view is within 1.3 % of the gates' at tt, 5.3 % at ss_cold and 0.3 % at
+ff_hot.
 
 Co-simulated delays against the kit's cell netlists
 ---------------------------------------------------
 
 With the ramp corrected, the co-simulated view is still slower than the gates on the short
-paths: STB to the CLKC fall takes 0.24 ns against 0.19 ns at tt, and STB to the first
-movement of the 256 pair 0.89 to 1.07 ns against 0.61 to 0.83 ns, so delay_ratio reads 1.45
-at tt, 1.66 at ss_cold (whose Liberty is at -40 C) and 1.44 at ff_hot against the row's 1.2. The rising CLKC agrees within 4 %. OpenSTA
+paths. In a single-bench run of decide at tt (schematic, KLU at a 0.15 ns step) STB to the
+CLKC fall took 0.24 ns against 0.19 ns, and STB to the first movement of the 256 pair 0.89
+to 1.07 ns against 0.61 to 0.83 ns, while the rising CLKC agreed within 4 %. In the CI run of
+commit 301e90b (schematic, 0.1 ns step) delay_ratio reads 1.44 at tt, 1.66 at ss_cold (whose
+Liberty is at -40 C) and 1.31 at ff_hot against the row's 1.2. OpenSTA
 reproduces the view's delays from the Liberty, so the view does what it is built to do. The
 gates run the kit's cell SPICE, which has no layout parasitics, while the Liberty was
 characterised with them, and the register's clock-to-output delay into a 33 fF net is where
@@ -260,16 +264,17 @@ the two part most. Which of the two the silicon follows is not known here, and t
 logic_views_delay stays pending with its figure, until the routed netlist of the OpenROAD
 flow, with its extracted wire capacitance, gives a gates view with layout parasitics.
 
-Code differences at residues within the margin
-----------------------------------------------
+Code differences at small residues
+----------------------------------
 
 The decide inputs sit a quarter LSB above codes 512, 341 and 682, so some of their last
-decisions see residues well under an LSB. In two runs at tt that differed only in the
-co-simulated converter beside it, the gates converter read 339 and then 340 for the same
-input, and the co-simulated one the other code. code_diff therefore counts a difference
-only where the two codes part at a decision whose residue is at least 0.2 LSB in one of the
-views, the same margin that wrong_decisions uses; codes that part within it differ by the
-simulator's rounding, not by the logic.
+decisions see residues well under an LSB. In two single-bench runs of decide at tt
+(schematic, sparse solver at a 0.2 ns step) that differed only in the co-simulated
+converter beside it, the gates converter read 340 and then 339 for the input near 341. For
+a while code_diff left out codes that parted at a decision within the 0.2 LSB margin in
+both views. At the 0.1 ns step the two views read the same codes at all three corners in
+the CI runs of commits fe2f372 and 301e90b, so code_diff is again the plain largest code
+difference, and a parting at a small residue fails logic_views_agree.
 
 Co-simulated outputs at a fixed level
 -------------------------------------
@@ -283,3 +288,28 @@ ss_cold took 345 s, but at tt, at ff_hot and in every mismatch sample no convert
 finished after 12 minutes of CPU, against about 4 minutes expected, and the run was stopped.
 The view keeps the nominal level, and the ripple rows on it are listed as open (pending
 item ripple_logic_level).
+
+Icarus model under a path with capitals
+---------------------------------------
+
+ngspice lower-cases the d_cosim model line, file names included, so a test with the Icarus
+model under ``/tmp/CaseTest`` failed to open it, and ngspice only warned and ran on with no
+logic. CI's clean clone may lie under such a path. The view's script now copies the model
+to a lower-case path named by its content wherever the build path has capitals.
+
+Comparator check run twice
+--------------------------
+
+comp_check had its analysis on a ``.tran`` line and ``run`` in its control block, so batch
+mode ran the transient a second time after the block. The block now ends with ``quit``;
+the single-bench run at tt after the change printed t_resolve_ns = 1.22, t_reset_ns = 0.51
+and no sign errors; it was not compared with a run before the change.
+
+decide record without the co-simulated top plates
+-------------------------------------------------
+
+The first decide runs that took residues for code_diff failed at all three corners with
+"decide.dat lacks v(xcosim.xcore.topp)": the deck's save line for the co-simulated
+converter had not been extended with its top plates. The post script refused the record,
+as it must. The deck was mended, and no longer saves the top plates since code_diff went
+back to the plain code difference (Code differences at small residues).

@@ -211,7 +211,8 @@ A finding whose test comes with a part that is not built yet says so and stands 
        plates.
      - erodes the settling window
      - Both sides of a pair pass the same number of stages.
-     - Row settling at every corner. The repair that equalises the stages is not made yet.
+     - Row settling at every corner. The repair that equalises the stages is not made yet
+       (pending item review_repairs).
    * - R25
      - The logic's 1,721 transistors took about 90 % of every Newton iteration, so a
        conversion cost 54 to 70 s alone and 130 s under load, and CI took 117 of its 120
@@ -223,8 +224,8 @@ A finding whose test comes with a part that is not built yet says so and stands 
        corner, the gates view runs where the logic's own timing or current is the figure,
        and every bench is a plain deck run by signoff.
      - CI's wall time, recorded in Simulation cost, CI on eight cores. Row
-       logic_views_agree. Row logic_views_delay is not met (1.44 to 1.66 against 1.2) and is
-       pending, because the view follows the Liberty and the gates the kit's cell SPICE
+       logic_views_agree. Row logic_views_delay is not met (1.31 to 1.66 against 1.2 in the
+       CI run of 301e90b) and is pending, because the view follows the Liberty and the gates the kit's cell SPICE
        (design notes). Every bench is a plain deck run by signoff.
    * - R26
      - Plain decks at a 0.2 ns step decided against residues of up to 0.87 LSB with either
@@ -262,7 +263,8 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - wrong_decisions counts residues of at least 0.2 LSB, and both comparator outputs
        carry equal loads.
      - Row wrong_decisions counts from 0.2 LSB. The equal output loads and comp_check's
-       print of the nominal threshold come with the circuit repairs (pending).
+       print of the nominal threshold come with the circuit repairs (pending item
+       review_repairs).
    * - R30
      - On the routed netlist the clock tree adds about 0.3 ns at ff_hot and 0.8 ns at
        ss_cold to STB-to-CLKC, so the Liberty-delay view differs by a factor of 2 to 3 and

@@ -1,7 +1,7 @@
 import pytest
 
 import decide
-from records import LSB, RecordError
+from records import RecordError
 
 NS = 1e-9
 
@@ -129,41 +129,12 @@ def test_worst_tenth_counts_a_forced_conversion():
         decide.worst_tenth([])
 
 
-def residues_of(lsb_values):
-    return [value * LSB for value in lsb_values]
-
-
-# residues of ten decisions, in LSB; decision 8 sees 0.1 LSB in the first and 3 LSB in the second
-SMALL_AT_EIGHT = residues_of([100, -50, 20, -10, 5, -4, 2, 0.1, 0.6, -0.5])
-LARGE_AT_EIGHT = residues_of([100, -50, 20, -10, 5, -4, 2, 3, 0.6, -0.5])
-
-
 def test_code_difference_in_either_order():
-    far = [LARGE_AT_EIGHT] * 3
-    assert decide.code_difference([512, 341, 682], [512, 343, 681], far, far) == 2
-    assert decide.code_difference([512, 343, 681], [512, 341, 682], far, far) == 2
-    assert decide.code_difference([512, 341, 682], [512, 341, 682], far, far) == 0
+    assert decide.code_difference([512, 341, 682], [512, 343, 681]) == 2
+    assert decide.code_difference([512, 343, 681], [512, 341, 682]) == 2
+    assert decide.code_difference([512, 341, 682], [512, 341, 682]) == 0
     with pytest.raises(RecordError):
-        decide.code_difference([512, 341], [512, 341, 682], far, far)
-
-
-def test_code_difference_within_the_margin_is_rounding():
-    # 340 and 339 part at bit 2, decision 8
-    near = [SMALL_AT_EIGHT] * 3
-    assert decide.code_difference([512, 340, 683], [512, 339, 683], near, near) == 0
-    assert decide.code_difference([512, 339, 683], [512, 340, 683], near, near) == 0
-    # the same codes with a residue of 3 LSB at that decision in one view are a disagreement
-    one_far = [SMALL_AT_EIGHT, LARGE_AT_EIGHT, SMALL_AT_EIGHT]
-    assert decide.code_difference([512, 340, 683], [512, 339, 683], near, one_far) == 1
-    assert decide.code_difference([512, 339, 683], [512, 340, 683], one_far, near) == 1
-    # codes that part at the first decision, where the residue is 100 LSB, count in full
-    assert decide.code_difference([512, 340, 683], [511, 340, 683], near, near) == 1
-    assert decide.code_difference([600, 340, 683], [400, 340, 683], near, near) == 200
-
-
-def test_code_difference_needs_every_residue():
-    with pytest.raises(RecordError):
-        decide.code_difference([512], [513], [residues_of([0.1])], [residues_of([0.1])])
+        decide.code_difference([512, 341], [512, 341, 682])
 
 
 def test_capture_margin_subtracts_the_hold_time():

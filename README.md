@@ -58,7 +58,7 @@ judged there alone.
 
 <!-- results: written by doc/results_table.py from a sign-off run; do not edit by hand -->
 
-Verdict: `SIGNOFF OPEN` (CI run of commit fe2f372 on a clean clone with .ci/run, 29 min; figures from the schematic).
+Verdict: `SIGNOFF OPEN` (CI run of commit 301e90b on a clean clone with .ci/run and an empty HOME, 27 min; figures from the schematic).
 
 | check | item | status | as signoff printed it | pending reason |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ Verdict: `SIGNOFF OPEN` (CI run of commit fe2f372 on a clean clone with .ci/run,
 | spec | function_dly00 | pass | 0.428571 LSB (at most 1) at ff_hot dly0=0 |  |
 | spec | wrong_decisions | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |  |
 | spec | logic_views_agree | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |  |
-| spec | logic_views_delay | fail | 1.6624 (at most 1.2) at ss_cold; 3 values from 1.309 to 1.6624, 3 outside | decide's delay_ratio reads 1.45 at tt, 1.66 at ss_cold and 1.44 at ff_hot against 1.2 (schematic, signoff sim decide): the co-simulated view takes its delays from the Liberty, characterised with layout parasitics, and the gates run the kit's cell SPICE without them, so STB to the 256 pair takes 0.89 to 1.07 ns against 0.61 to 0.83 ns at tt (design notes, Co-simulated delays against the kit's cell netlists); one attempt recorded |
+| spec | logic_views_delay | fail | 1.6624 (at most 1.2) at ss_cold; 3 values from 1.309 to 1.6624, 3 outside | decide's delay_ratio reads 1.44 at tt, 1.66 at ss_cold and 1.31 at ff_hot against 1.2 (schematic, CI run of fe2f372): the co-simulated view takes its delays from the Liberty, characterised with layout parasitics, and the gates run the kit's cell SPICE without them, so STB to the 256 pair takes 0.89 to 1.07 ns against 0.61 to 0.83 ns at tt (design notes, Co-simulated delays against the kit's cell netlists); one attempt recorded |
 | spec | decision_capture | pass | 0.3671 ns (at least 0.1) at ff_hot; 3 values from 0.3671 to 0.7582 |  |
 | spec | function_ramp | pass | 0 (at most 0) at tt |  |
 | spec | supply_ripple_margin | pass | 0 LSB (at most 0.75) at tt; 3 values from 0 to 0 |  |
