@@ -281,6 +281,11 @@ on this machine's eight cores; the wall and CPU times are those of bash's ``time
      - 27 min
      - 176 min
      - SIGNOFF OPEN; .ci/run exited 0 (1,606 s), the machine otherwise idle
+   * - a541985
+     - as 301e90b, with decide's code_diff the plain code difference again
+     - 29 min
+     - 188 min
+     - SIGNOFF OPEN; .ci/run exited 0 (1,709 s), the machine otherwise idle
 
 The run of fe2f372 was made as::
 

@@ -58,7 +58,7 @@ judged there alone.
 
 <!-- results: written by doc/results_table.py from a sign-off run; do not edit by hand -->
 
-Verdict: `SIGNOFF OPEN` (CI run of commit 301e90b on a clean clone with .ci/run and an empty HOME, 27 min; figures from the schematic).
+Verdict: `SIGNOFF OPEN` (CI run of commit a541985 on a clean clone with .ci/run and an empty HOME, 29 min; figures from the schematic).
 
 | check | item | status | as signoff printed it | pending reason |
 |---|---|---|---|---|
@@ -104,8 +104,8 @@ Verdict: `SIGNOFF OPEN` (CI run of commit 301e90b on a clean clone with .ci/run 
 | rebuilt |  | n/a | no [[rebuilt]] view is listed |  |
 | goals |  | n/a | no [[goal]] has a bound |  |
 | faults | logic_dac_direction | pass | caught by spec:logic_bench: 1394555 (at most 0) at tt |  |
-| faults | coarse_transient_step | pass | caught by spec:wrong_decisions: 8 (at most 0) at ss_cold; 3 values from 0 to 8, 1 outside |  |
 | faults | comp_outputs_swapped | pass | caught by spec:function_tt: 1023 LSB (at most 1) at tt |  |
+| faults | coarse_transient_step | pass | caught by spec:wrong_decisions: 8 (at most 0) at ss_cold; 3 values from 0 to 8, 1 outside |  |
 | faults | dout_low_bits_swapped | pass | caught by spec:function_ramp: 4 (at most 0) at tt |  |
 
 Each row's figure at each corner or sample, as its bench printed it in the same run (schematic):
