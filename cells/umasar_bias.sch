@@ -4,101 +4,192 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=PD}
-C {devices/opin.sym} -600 -380 0 0 {name=p2 lab=IBVCM}
-C {devices/opin.sym} -600 -360 0 0 {name=p3 lab=IBDLY}
-C {devices/iopin.sym} -600 -340 0 0 {name=p4 lab=VDDA}
-C {devices/iopin.sym} -600 -320 0 0 {name=p5 lab=VSSA}
-T {beta multiplier, weak inversion so the current follows n*ut*ln(4)/r} -300 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=MP1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -180 -330 0 0 {name=l1 lab=VDDA}
-C {devices/lab_pin.sym} -220 -300 0 0 {name=l2 lab=VBP}
-C {devices/lab_pin.sym} -180 -270 0 0 {name=l3 lab=VBN}
-C {devices/lab_pin.sym} -180 -300 0 0 {name=l4 lab=VDDA}
-T {long l for mirror accuracy} -160 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l5 lab=VDDA}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l6 lab=VBP}
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l7 lab=VBP}
-C {devices/lab_pin.sym} 20 -300 0 0 {name=l8 lab=VDDA}
-T {diode, same as mp1} 40 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -150 0 0 {name=MN1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -180 -180 0 0 {name=l9 lab=VBN}
-C {devices/lab_pin.sym} -220 -150 0 0 {name=l10 lab=VBN}
-C {devices/lab_pin.sym} -180 -120 0 0 {name=l11 lab=VSSA}
-C {devices/lab_pin.sym} -180 -150 0 0 {name=l12 lab=VSSA}
-T {unit nmos} -160 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MN2 L=2 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -180 0 0 {name=l13 lab=VBP}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=l14 lab=VBN}
-C {devices/lab_pin.sym} 20 -120 0 0 {name=l15 lab=NR}
-C {devices/lab_pin.sym} 20 -150 0 0 {name=l16 lab=VSSA}
-T {four units, sets the ln(4)} 40 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 -20 0 0 {name=R1 W=0.35 L=52.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 -50 0 0 {name=l17 lab=NR}
-C {devices/lab_pin.sym} 20 10 0 0 {name=l18 lab=VSSA}
-C {devices/lab_pin.sym} 0 -20 0 0 {name=l19 lab=VSSA}
-T {res_high_po sets 1 ua} 60 -70 0 0 0.2 0.2 {}
-T {pmos mirror outputs} 200 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MP3 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -330 0 0 {name=l20 lab=VDDA}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l21 lab=VBP}
-C {devices/lab_pin.sym} 320 -270 0 0 {name=l22 lab=IBVCM}
-C {devices/lab_pin.sym} 320 -300 0 0 {name=l23 lab=VDDA}
-T {1:1 copy for the vcm buffer} 340 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -330 0 0 {name=l24 lab=VDDA}
-C {devices/lab_pin.sym} 480 -300 0 0 {name=l25 lab=VBP}
-C {devices/lab_pin.sym} 520 -270 0 0 {name=l26 lab=IBDLY}
-C {devices/lab_pin.sym} 520 -300 0 0 {name=l27 lab=VDDA}
-T {1:1 copy for the delay} 540 -350 0 0 0.2 0.2 {}
-T {start-up: su stays high until the nmos side conducts} -300 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 150 0 0 {name=MP5 L=15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -180 120 0 0 {name=l28 lab=VDDA}
-C {devices/lab_pin.sym} -220 150 0 0 {name=l29 lab=PD}
-C {devices/lab_pin.sym} -180 180 0 0 {name=l30 lab=SU}
-C {devices/lab_pin.sym} -180 150 0 0 {name=l31 lab=VDDA}
-T {weak pull-up, gated by pd; l 15, as the kit's bin at l 20 has a negative pclm at ss} -160 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 300 0 0 {name=MN3 L=2 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -180 270 0 0 {name=l32 lab=SU}
-C {devices/lab_pin.sym} -220 300 0 0 {name=l33 lab=VBN}
-C {devices/lab_pin.sym} -180 330 0 0 {name=l34 lab=VSSA}
-C {devices/lab_pin.sym} -180 300 0 0 {name=l35 lab=VSSA}
-T {two units outpull mp5 once running} -160 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 120 0 0 {name=l36 lab=VBP}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l37 lab=SU}
-C {devices/lab_pin.sym} 20 180 0 0 {name=l38 lab=VSSA}
-C {devices/lab_pin.sym} 20 150 0 0 {name=l39 lab=VSSA}
-T {kick, pulls vbp low} 40 100 0 0 0.2 0.2 {}
-T {power-down} 200 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 150 0 0 {name=MP6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 120 0 0 {name=l40 lab=VDDA}
-C {devices/lab_pin.sym} 280 150 0 0 {name=l41 lab=PD}
-C {devices/lab_pin.sym} 320 180 0 0 {name=l42 lab=PDB}
-C {devices/lab_pin.sym} 320 150 0 0 {name=l43 lab=VDDA}
-T {pd inverter, static only} 340 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MN5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 270 0 0 {name=l44 lab=PDB}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l45 lab=PD}
-C {devices/lab_pin.sym} 320 330 0 0 {name=l46 lab=VSSA}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l47 lab=VSSA}
-T {half the pmos width, static only} 340 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 150 0 0 {name=MP7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 120 0 0 {name=l48 lab=VDDA}
-C {devices/lab_pin.sym} 480 150 0 0 {name=l49 lab=PDB}
-C {devices/lab_pin.sym} 520 180 0 0 {name=l50 lab=VBP}
-C {devices/lab_pin.sym} 520 150 0 0 {name=l51 lab=VDDA}
-T {turns the pmos side off} 540 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MN6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 270 0 0 {name=l52 lab=VBN}
-C {devices/lab_pin.sym} 480 300 0 0 {name=l53 lab=PD}
-C {devices/lab_pin.sym} 520 330 0 0 {name=l54 lab=VSSA}
-C {devices/lab_pin.sym} 520 300 0 0 {name=l55 lab=VSSA}
-T {turns the nmos side off} 540 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MN7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 270 0 0 {name=l56 lab=SU}
-C {devices/lab_pin.sym} 680 300 0 0 {name=l57 lab=PD}
-C {devices/lab_pin.sym} 720 330 0 0 {name=l58 lab=VSSA}
-C {devices/lab_pin.sym} 720 300 0 0 {name=l59 lab=VSSA}
-T {holds the kick off} 740 250 0 0 0.2 0.2 {}
+N -20 -230 -20 -300 {lab=VDDA}
+N 220 -230 220 -300 {lab=VDDA}
+N -20 130 -20 300 {lab=VSSA}
+N -20 -200 -130 -200 {lab=VDDA}
+N -130 -200 -130 -300 {lab=VDDA}
+N -20 100 -130 100 {lab=VSSA}
+N -130 100 -130 300 {lab=VSSA}
+N 220 -200 330 -200 {lab=VDDA}
+N 330 -200 330 -300 {lab=VDDA}
+N 220 100 330 100 {lab=VSSA}
+N 330 100 330 200 {lab=VSSA}
+N 330 200 330 300 {lab=VSSA}
+N 20 -200 100 -200 {lab=VBP}
+N 100 -200 180 -200 {lab=VBP}
+N 100 -200 100 -150 {lab=VBP}
+N 100 -150 220 -150 {lab=VBP}
+N 220 -170 220 -150 {lab=VBP}
+N 220 -150 220 70 {lab=VBP}
+N 20 100 100 100 {lab=VBN}
+N 100 100 180 100 {lab=VBN}
+N 100 100 100 50 {lab=VBN}
+N 100 50 -20 50 {lab=VBN}
+N -20 -170 -20 50 {lab=VBN}
+N -20 50 -20 70 {lab=VBN}
+N 220 130 220 150 {lab=NR}
+N 220 150 220 170 {lab=NR}
+N 220 230 220 300 {lab=VSSA}
+N 240 200 330 200 {lab=VSSA}
+N 450 -230 450 -300 {lab=VDDA}
+N 450 -200 560 -200 {lab=VDDA}
+N 560 -200 560 -300 {lab=VDDA}
+N 220 -150 450 -150 {lab=VBP}
+N 450 -150 600 -150 {lab=VBP}
+N 600 -150 660 -150 {lab=VBP}
+N 660 -150 910 -150 {lab=VBP}
+N 450 -170 450 -150 {lab=VBP}
+N 660 -150 660 -200 {lab=VBP}
+N 660 -200 680 -200 {lab=VBP}
+N 910 -150 910 -200 {lab=VBP}
+N 910 -200 930 -200 {lab=VBP}
+N 720 -230 720 -300 {lab=VDDA}
+N 720 -200 830 -200 {lab=VDDA}
+N 830 -200 830 -300 {lab=VDDA}
+N 970 -230 970 -300 {lab=VDDA}
+N 970 -200 1080 -200 {lab=VDDA}
+N 1080 -200 1080 -300 {lab=VDDA}
+N 720 -170 720 -80 {lab=IBVCM}
+N 720 -80 1150 -80 {lab=IBVCM}
+N 970 -170 970 -130 {lab=IBDLY}
+N 970 -130 1150 -130 {lab=IBDLY}
+N -130 -300 -20 -300 {lab=VDDA}
+N -20 -300 220 -300 {lab=VDDA}
+N 220 -300 330 -300 {lab=VDDA}
+N 330 -300 450 -300 {lab=VDDA}
+N 450 -300 560 -300 {lab=VDDA}
+N 560 -300 720 -300 {lab=VDDA}
+N 720 -300 830 -300 {lab=VDDA}
+N 830 -300 970 -300 {lab=VDDA}
+N 970 -300 1080 -300 {lab=VDDA}
+N -130 300 -20 300 {lab=VSSA}
+N -20 300 220 300 {lab=VSSA}
+N 220 300 330 300 {lab=VSSA}
+N -680 520 -680 450 {lab=VDDA}
+N -680 780 -680 850 {lab=VSSA}
+N -680 550 -570 550 {lab=VDDA}
+N -570 550 -570 450 {lab=VDDA}
+N -680 750 -570 750 {lab=VSSA}
+N -570 750 -570 850 {lab=VSSA}
+N -720 550 -740 550 {lab=PD}
+N -740 550 -740 650 {lab=PD}
+N -740 650 -740 750 {lab=PD}
+N -740 750 -720 750 {lab=PD}
+N -740 750 -740 900 {lab=PD}
+N -380 520 -380 450 {lab=VDDA}
+N -380 780 -380 850 {lab=VSSA}
+N -380 550 -270 550 {lab=VDDA}
+N -270 550 -270 450 {lab=VDDA}
+N -380 750 -270 750 {lab=VSSA}
+N -270 750 -270 850 {lab=VSSA}
+N -420 550 -440 550 {lab=PD}
+N -440 550 -440 650 {lab=PD}
+N -440 650 -440 750 {lab=PD}
+N -440 750 -420 750 {lab=PD}
+N -440 750 -440 900 {lab=PD}
+N -680 580 -680 650 {lab=PDB}
+N -680 650 -680 720 {lab=PDB}
+N -380 580 -380 650 {lab=SU}
+N -380 650 -380 720 {lab=SU}
+N -380 650 -120 650 {lab=SU}
+N -120 650 250 650 {lab=SU}
+N 250 650 360 650 {lab=SU}
+N 360 650 360 750 {lab=SU}
+N 360 750 410 750 {lab=SU}
+N -120 650 -120 720 {lab=SU}
+N -120 780 -120 850 {lab=VSSA}
+N -120 750 -270 750 {lab=VSSA}
+N 100 100 100 560 {lab=VBN}
+N 100 560 100 690 {lab=VBN}
+N 100 690 100 750 {lab=VBN}
+N 100 750 -80 750 {lab=VBN}
+N 100 690 170 690 {lab=VBN}
+N 170 690 170 720 {lab=VBN}
+N 130 750 130 900 {lab=PD}
+N 170 780 170 850 {lab=VSSA}
+N 170 750 280 750 {lab=VSSA}
+N 280 750 280 850 {lab=VSSA}
+N 450 -150 450 720 {lab=VBP}
+N 450 780 450 850 {lab=VSSA}
+N 450 750 560 750 {lab=VSSA}
+N 560 750 560 850 {lab=VSSA}
+N -680 650 -520 650 {lab=PDB}
+N -520 650 -520 380 {lab=PDB}
+N -520 380 -100 380 {lab=PDB}
+N -100 380 390 380 {lab=PDB}
+N 390 380 390 -200 {lab=PDB}
+N 390 -200 410 -200 {lab=PDB}
+N -720 450 -680 450 {lab=VDDA}
+N -680 450 -570 450 {lab=VDDA}
+N -570 450 -380 450 {lab=VDDA}
+N -380 450 -270 450 {lab=VDDA}
+N -720 850 -680 850 {lab=VSSA}
+N -680 850 -570 850 {lab=VSSA}
+N -570 850 -380 850 {lab=VSSA}
+N -380 850 -270 850 {lab=VSSA}
+N -270 850 -120 850 {lab=VSSA}
+N -120 850 170 850 {lab=VSSA}
+N 170 850 280 850 {lab=VSSA}
+N 280 850 450 850 {lab=VSSA}
+N 450 850 560 850 {lab=VSSA}
+N -900 900 -740 900 {lab=PD}
+N -740 900 -440 900 {lab=PD}
+N -440 900 130 900 {lab=PD}
+C {devices/ipin.sym} -900 900 0 0 {name=p1 lab=PD}
+C {devices/opin.sym} 1150 -80 0 0 {name=p2 lab=IBVCM}
+C {devices/opin.sym} 1150 -130 0 0 {name=p3 lab=IBDLY}
+C {devices/iopin.sym} -130 -300 0 1 {name=p4 lab=VDDA}
+C {devices/iopin.sym} -130 300 0 1 {name=p5 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 1 {name=MP1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 1 {name=MN1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN2 L=2 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 220 200 0 1 {name=R1 W=0.35 L=52.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MP3 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 950 -200 0 0 {name=MP4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 550 0 0 {name=MP5 L=15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 750 0 1 {name=MN3 L=2 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 430 750 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -700 550 0 0 {name=MP6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -700 750 0 0 {name=MN5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 430 -200 0 0 {name=MP7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 750 0 0 {name=MN6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 750 0 0 {name=MN7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -720 450 0 0 {name=l1 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -720 850 0 0 {name=l2 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 600 -150 0 0 {name=l3 sig_type=std_logic lab=VBP}
+C {devices/lab_wire.sym} 100 560 0 0 {name=l4 sig_type=std_logic lab=VBN}
+C {devices/lab_wire.sym} 220 150 0 0 {name=l5 sig_type=std_logic lab=NR}
+C {devices/lab_wire.sym} 250 650 0 0 {name=l6 sig_type=std_logic lab=SU}
+C {devices/lab_wire.sym} -100 380 0 0 {name=l7 sig_type=std_logic lab=PDB}
+T {beta multiplier, weak inversion so the current follows n*ut*ln(4)/r} -130 -370 0 0 0.2 0.2 {}
+T {long l for
+mirror accuracy} -30 -150 0 1 0.2 0.2 {}
+T {diode, same as mp1} 230 -135 0 0 0.2 0.2 {}
+T {unit nmos} -30 150 0 1 0.2 0.2 {}
+T {four units,
+sets the ln(4)} 230 130 0 0 0.2 0.2 {}
+T {res_high_po
+sets 1 ua} 300 215 0 1 0.2 0.2 {}
+T {pmos mirror outputs} 680 -370 0 0 0.2 0.2 {}
+T {1:1 copy for the vcm buffer} 1240 -90 0 0 0.2 0.2 {}
+T {1:1 copy for the delay} 1240 -140 0 0 0.2 0.2 {}
+T {turns the pmos
+side off} 460 -120 0 0 0.2 0.2 {}
+T {start-up: su stays high until the nmos side conducts} -440 400 0 0 0.2 0.2 {}
+T {weak pull-up, gated by pd;
+l 15, as the kit's bin at l 20
+has a negative pclm at ss} -370 585 0 0 0.2 0.2 {}
+T {two units outpull
+mp5 once running} -130 790 0 1 0.2 0.2 {}
+T {kick, pulls vbp low} 460 790 0 0 0.2 0.2 {}
+T {power-down} -740 400 0 0 0.2 0.2 {}
+T {pd inverter,
+static only} -760 510 0 1 0.2 0.2 {}
+T {half the pmos width,
+static only} -760 710 0 1 0.2 0.2 {}
+T {turns the nmos
+side off} 180 790 0 0 0.2 0.2 {}
+T {holds the
+kick off} -390 790 0 0 0.2 0.2 {}
