@@ -11,7 +11,7 @@ import records  # noqa: E402
 
 CONVERSIONS = 11
 STOP_NS = 5605
-NAMES = list(records.CONVERTER.values()) + ["v(vinp_src)", "v(vinn_src)"]
+NAMES = list(records.CONVERTER.values()) + ["v(vinp_src)", "v(vinn_src)", records.VCMB, records.VCM_PIN]
 
 
 def figures(record, vdd, vddd):
@@ -29,6 +29,7 @@ def figures(record, vdd, vddd):
         # the mid-scale conversion's last residue moves with every device of the array and
         # the comparator, so it shows mismatch acting where the codes read alike
         "residue_mv": tops[CONVERSIONS // 2][-1] * 1e3,
+        "vcmb_error_mv": records.worst([abs(error) for error in records.common_mode_errors(record, CONVERSIONS)]) * 1e3,
     }
 
 
@@ -51,6 +52,7 @@ def main():
     print(f"settle_lsb = {result['settle_lsb']:.4f}")
     print(f"wrong_decisions = {result['wrong_decisions']}")
     print(f"err_lsb = {result['err_lsb']:g}")
+    print(f"vcmb_error_mv = {result['vcmb_error_mv']:.2f}")
     return 0
 
 

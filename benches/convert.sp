@@ -24,13 +24,13 @@ vddd vddd_src 0 {vddd}
 .control
 set num_threads=1
 set xtrtol=7
-save v(vinp_src) v(vinn_src) v(clk) v(done) v(xdut.clkc) v(xdut.rdy) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.xcore.bp8) v(xdut.xcore.bn8)
+save v(vinp_src) v(vinn_src) v(xdut.xcore.vcmb) v(vcm) v(clk) v(done) v(xdut.clkc) v(xdut.rdy) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.xcore.bp8) v(xdut.xcore.bn8)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 tran 0.1n 5605n 0 0.1n
 rusage everything
 set wr_singlescale
 set wr_vecnames
-wrdata convert.dat v(vinp_src) v(vinn_src) v(clk) v(done) v(xdut.clkc) v(xdut.rdy) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.xcore.bp8) v(xdut.xcore.bn8)
+wrdata convert.dat v(vinp_src) v(vinn_src) v(xdut.xcore.vcmb) v(vcm) v(clk) v(done) v(xdut.clkc) v(xdut.rdy) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.xcore.bp8) v(xdut.xcore.bn8)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 quit
 .endc

@@ -41,6 +41,8 @@ def view(dut, suffix):
 GATES = view("xgates", "_g")
 GATES["outp"] = "v(xgates.outp)"
 GATES["outn"] = "v(xgates.outn)"
+# the register clock, behind the logic's clock buffer
+GATES["strobe"] = "v(xgates.xsar.strobe)"
 COSIM = view("xcosim", "_c")
 NAMES = [name for names in (GATES, COSIM) for key, name in names.items() if key not in ("topp", "topn")]
 
@@ -256,10 +258,10 @@ def view_delays(record, conversion, vddd, names):
 
 
 def capture_delays(record, conversion, vdd, vddd, names):
-    """From each STB rise to the first comparator output leaving its decided level, and each STB rise time."""
+    """From each register clock rise to the first comparator output leaving its decided level, and each clock rise time."""
     time = record["time"]
     start, stop = conversion_window(conversion)
-    stb = record[names["stb"]]
+    stb = record[names["strobe"]]
     rises = records.crossings(time, stb, vddd / 2, start, stop)
     if not rises:
         raise records.RecordError(f"conversion {conversion} has no decision")
@@ -269,7 +271,7 @@ def capture_delays(record, conversion, vdd, vddd, names):
         moves = [departure(time, record[names[side]], rise, end, MOVE_FRACTION * vdd) for side in ("outp", "outn")]
         moves = [move for move in moves if move is not None]
         if not moves:
-            raise records.RecordError(f"the comparator did not reset after the STB rise at {rise * 1e9:.2f} ns")
+            raise records.RecordError(f"the comparator did not reset after the clock rise at {rise * 1e9:.2f} ns")
         delays.append((min(moves) - rise) * 1e9)
         slews.append(rise_time(time, stb, 0.2 * vddd, 0.8 * vddd, rise - 5e-9, end) * 1e9)
     return delays, slews
@@ -335,8 +337,8 @@ def main():
     for label, delays in (("gates", result["gates_delays"]), ("co-simulated", result["cosim_delays"])):
         shown = ", ".join(f"{delay * 1e9:.3f}" for delay in delays)
         print(f"decide: STB to plate, to CLKC fall, to CLKC rise, {label}: {shown} ns", file=sys.stderr)
-    print(f"decide: least STB to comparator reset {result['least_capture_ns']:.3f} ns, "
-          f"STB rise {result['clock_slew_ns']:.3f} ns, hold {result['hold_ns']:.4f} ns", file=sys.stderr)
+    print(f"decide: least register clock to comparator reset {result['least_capture_ns']:.3f} ns, "
+          f"clock rise {result['clock_slew_ns']:.3f} ns, hold {result['hold_ns']:.4f} ns", file=sys.stderr)
     print(f"t10_ns = {result['t10_ns']:.2f}")
     print(f"code_diff = {result['code_diff']}")
     print(f"delay_ratio = {result['delay_ratio']:.4f}")

@@ -96,6 +96,7 @@ cldone_c done_c 0 20f
 set num_threads=1
 set xtrtol=7
 save v(clk_g) v(done_g) v(xgates.rdy) v(xgates.stb) v(xgates.clkc) v(xgates.outp) v(xgates.outn)
++ v(xgates.xsar.strobe)
 + v(xgates.xcore.bp8) v(xgates.xcore.bn8)
 + v(dout9_g) v(dout8_g) v(dout7_g) v(dout6_g) v(dout5_g) v(dout4_g) v(dout3_g) v(dout2_g) v(dout1_g) v(dout0_g)
 + v(clk_c) v(done_c) v(xcosim.rdy) v(xcosim.stb) v(xcosim.clkc) v(xcosim.xcore.bp8) v(xcosim.xcore.bn8)
@@ -105,6 +106,7 @@ rusage everything
 set wr_singlescale
 set wr_vecnames
 wrdata decide.dat v(clk_g) v(done_g) v(xgates.rdy) v(xgates.stb) v(xgates.clkc) v(xgates.outp) v(xgates.outn)
++ v(xgates.xsar.strobe)
 + v(xgates.xcore.bp8) v(xgates.xcore.bn8)
 + v(dout9_g) v(dout8_g) v(dout7_g) v(dout6_g) v(dout5_g) v(dout4_g) v(dout3_g) v(dout2_g) v(dout1_g) v(dout0_g)
 + v(clk_c) v(done_c) v(xcosim.rdy) v(xcosim.stb) v(xcosim.clkc) v(xcosim.xcore.bp8) v(xcosim.xcore.bn8)

@@ -41,6 +41,10 @@ def probes(dut="xdut", suffix=""):
 
 CONVERTER = probes()
 
+# the array's common-mode node and the pin it follows
+VCMB = "v(xdut.xcore.vcmb)"
+VCM_PIN = "v(vcm)"
+
 
 def read_wrdata(path, names, stop_ns):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
@@ -113,6 +117,14 @@ def crossings(time, values, level, start, stop, rising=True):
 def sampling_edge(conversion):
     """CLK falls at the end of each high half; times in seconds."""
     return (HIGH_NS + PERIOD_NS * conversion) * 1e-9
+
+
+def common_mode_errors(record, conversions, first=0):
+    """VCMB less the VCM pin at each sampling edge from conversion first on, in volts."""
+    time = record["time"]
+    return [value_at(time, record[VCMB], sampling_edge(conversion))
+            - value_at(time, record[VCM_PIN], sampling_edge(conversion))
+            for conversion in range(first, conversions)]
 
 
 def read_codes(record, conversions, vddd, names=CONVERTER):

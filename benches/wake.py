@@ -19,7 +19,9 @@ INPUT = 0.8 * records.FULL_SCALE
 WINDOW_LSB = 2
 # the settled code must lie within 3 % of the full-scale span of 1024 codes from the applied input
 INPUT_WINDOW_LSB = 0.03 * records.CODES
-NAMES = [records.CONVERTER[f"dout{bit}"] for bit in range(records.BITS)]
+RELEASE_NS = 2500
+TOPP = records.CONVERTER["topp"]
+NAMES = [records.CONVERTER[f"dout{bit}"] for bit in range(records.BITS)] + [records.VCMB, records.VCM_PIN, TOPP]
 
 
 def figures(codes):
@@ -52,6 +54,15 @@ def figures(codes):
     return result
 
 
+def common_mode(record):
+    """The P plate's distance from VCMB as power-down ends, and VCMB's from VCM at the sampling edges after it."""
+    time = record["time"]
+    release = RELEASE_NS * 1e-9
+    plate = records.value_at(time, record[TOPP], release) - records.value_at(time, record[records.VCMB], release)
+    errors = records.common_mode_errors(record, CONVERSIONS, first=LEAD + BEFORE + ASLEEP)
+    return abs(plate), records.worst([abs(error) for error in errors])
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"]))
@@ -59,6 +70,7 @@ def main():
         record = records.read_wrdata(folder / "wake.dat", NAMES, STOP_NS)
         codes = records.read_codes(record, CONVERSIONS, vddd)[LEAD:]
         result = figures(codes)
+        plate, vcmb = common_mode(record)
     except records.RecordError as failure:
         print(f"wake: {failure}", file=sys.stderr)
         return 1
@@ -70,6 +82,8 @@ def main():
         print(f"t_wake_us = {result['t_wake_us']:.3f}")
     print(f"settled_error_lsb = {result['settled_error_lsb']}")
     print(f"input_error_lsb = {result['input_error_lsb']:.1f}")
+    print(f"plate_pd_mv = {plate * 1e3:.2f}")
+    print(f"vcmb_error_mv = {vcmb * 1e3:.2f}")
     return 0
 
 

@@ -19,11 +19,13 @@ vpd pd_src 0 pwl(0 0 1600n 0 1601n {vddd} 2500n {vddd} 2501n 0)
 set num_threads=1
 set xtrtol=7
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(xdut.xcore.vcmb) v(vcm) v(xdut.xcore.topp)
 tran 0.1n 8605n 0 0.1n
 rusage everything
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(xdut.xcore.vcmb) v(vcm) v(xdut.xcore.topp)
 quit
 .endc
 .end

@@ -45,10 +45,9 @@ set load(CLKC) 0.020
 set load(switch) 0.015
 set load(output) 0.025
 
-# input edges, 20 to 80 %, as the gates see them at tt: STB drives every register clock pin
-# from the delay cell's last inverter, the rest are ordinary gate outputs
+# input edges, 20 to 80 %, as the gates see them at tt: every input, STB too, drives a few
+# cell inputs from an ordinary gate output (STB 0.08 to 0.09 ns in decide at tt)
 set_input_transition 0.1 [all_inputs]
-set_input_transition 0.2 [get_ports STB]
 
 create_clock -name stb -period 20 [get_ports STB]
 create_clock -name clk -period 500 [get_ports CLK]

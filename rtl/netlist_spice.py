@@ -62,6 +62,10 @@ def node_names(module):
         else:
             for offset, bit in enumerate(bits):
                 names[bit] = f"{port}{offset}"
+    # an inner net that synthesis was told to keep visible, the register clock, keeps its name
+    for name, net in module["netnames"].items():
+        if not net.get("hide_name") and name not in module["ports"] and len(net["bits"]) == 1:
+            names.setdefault(net["bits"][0], name)
     for bit in sorted(
         {b for cell in module["cells"].values() for net in cell["connections"].values() for b in net},
         key=str,

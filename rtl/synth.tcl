@@ -14,7 +14,7 @@ splitnets
 
 # internal names are hidden so that every driver keeps its port's name and
 # no output is left as an alias that would need a buffer
-yosys rename -hide w:* x:* %d
+yosys rename -hide w:* x:* %d w:strobe %d
 opt_clean -purge
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge

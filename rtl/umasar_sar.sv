@@ -29,13 +29,36 @@ module umasar_sar (
     logic       done;
     logic       forced;
     logic       load;
+    logic       strobe;
+    logic       decided;
+    logic       dummy;
 
     // the gate-low signals rise after CLK falls and fall after it rises, so
     // this clear trails the CLK edge on which DOUT captures a forced code
     assign clear_n = ~PD & GLOWP & GLOWN;
 
+    // register clock
+    // STB reaches the 29 register clock pins through one clock buffer, and the comparator
+    // clock gate takes its strobe from the same net, so the comparator cannot reset before
+    // the strobe has reached every register
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__clkbuf_8 strobe_buffer (.A(STB), .X(strobe));
+`else
+    assign strobe = STB;
+`endif
+
+    // comparator outputs
+    // OUTP drives one buffer and OUTN its mirrored dummy, so the comparator sees like
+    // loads on both outputs whatever synthesis makes of the gates behind the buffer
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__buf_2 p_buffer (.A(OUTP), .X(decided));
+    (* keep *) sky130_fd_sc_hd__buf_2 n_dummy (.A(OUTN), .X(dummy));
+`else
+    assign decided = OUTP;
+`endif
+
     // token sequencer
-    always_ff @(posedge STB or negedge clear_n)
+    always_ff @(posedge strobe or negedge clear_n)
         if (!clear_n)
             waiting <= '1;
         else
@@ -48,52 +71,53 @@ module umasar_sar (
     // one bit is kept twice so that a switch gate never sees one input rise
     // while another falls: within a conversion high and low only rise and M
     // only falls, so no T or B output can glitch when its pair moves
-    always_ff @(posedge STB or negedge clear_n)
+    always_ff @(posedge strobe or negedge clear_n)
         if (!clear_n) begin
             high <= '0;
             low  <= '0;
         end else begin
-            high <= high | (pending & {10{OUTP}});
-            low  <= low | (pending[9:1] & {9{~OUTP}});
+            high <= high | (pending & {10{decided}});
+            low  <= low | (pending[9:1] & {9{~decided}});
         end
 
     // bottom-plate switches
-    // break-before-make: M comes straight from the sequencer flop and every T
-    // or B gate takes its own side's M net as an input, so T and B can rise
-    // only once M has fallen, whatever the gate delays
+    // break-before-make: every T or B gate takes its own side's M net as an input, so T and
+    // B can rise only once M has fallen, whatever the gate delays. Both sides take M through
+    // one buffer from the sequencer flop and their own gates, kept as kit cells so that
+    // synthesis can neither merge the sides nor give one side a stage more.
+`ifdef SYNTHESIS
+    for (genvar p = 0; p < 9; p++) begin : sides
+        sky130_fd_sc_hd__buf_1 p_middle (.A(waiting[p+1]), .X(SWP_M[p]));
+        sky130_fd_sc_hd__buf_1 n_middle (.A(waiting[p+1]), .X(SWN_M[p]));
+        sky130_fd_sc_hd__nor2b_1 p_top (.A(SWP_M[p]), .B_N(low[p+1]), .Y(SWP_T[p]));
+        sky130_fd_sc_hd__nor2b_1 p_bottom (.A(SWP_M[p]), .B_N(high[p+1]), .Y(SWP_B[p]));
+        sky130_fd_sc_hd__nor2b_1 n_top (.A(SWN_M[p]), .B_N(high[p+1]), .Y(SWN_T[p]));
+        sky130_fd_sc_hd__nor2b_1 n_bottom (.A(SWN_M[p]), .B_N(low[p+1]), .Y(SWN_B[p]));
+    end
+`else
     assign SWP_M = waiting[9:1];
     assign SWP_B = ~SWP_M & high[9:1];
     assign SWP_T = ~SWP_M & low;
-
-`ifdef SYNTHESIS
-    // the N side gets its own buffered M and its own gates, kept as kit
-    // cells so that synthesis cannot merge them with the P side
-    for (genvar p = 0; p < 9; p++) begin : n_side
-        sky130_fd_sc_hd__buf_1 m_copy (.A(SWP_M[p]), .X(SWN_M[p]));
-        sky130_fd_sc_hd__nor2b_1 t_gate (.A(SWN_M[p]), .B_N(high[p+1]), .Y(SWN_T[p]));
-        sky130_fd_sc_hd__nor2b_1 b_gate (.A(SWN_M[p]), .B_N(low[p+1]), .Y(SWN_B[p]));
-    end
-`else
-    assign SWN_M = SWP_M;
+    assign SWN_M = waiting[9:1];
     assign SWN_T = ~SWN_M & high[9:1];
     assign SWN_B = ~SWN_M & low;
 `endif
 
     // comparator clock
-    assign CLKC = ~CLK & GLOWP & GLOWN & ~STB & ~done & ~PD;
+    assign CLKC = ~CLK & GLOWP & GLOWN & ~strobe & ~done & ~PD;
 
     // DONE rises on the falling edge of the tenth strobe, a comparator reset
     // and a delay after the last bit was stored, so DOUT never samples a
-    // changing bit. done itself changes only while STB is high, so neither
-    // DONE nor load can glitch.
-    assign DONE = done & ~STB;
+    // changing bit. done itself changes only while the strobe is high, so
+    // neither DONE nor load can glitch.
+    assign DONE = done & ~strobe;
 
     // forced finish at the CLK rising edge
     // the pending bit takes OUTP only while the comparator has resolved it
     // (RDY high, STB still low), else it is forced to 1. OUTN is not needed.
     // a strobe racing the edge changes exactly one code bit, so either
     // outcome of that capture is a valid forced code.
-    assign forced = ~RDY | STB | OUTP;
+    assign forced = ~RDY | STB | decided;
     assign code   = high | (pending & {10{forced}});
 
     // output register

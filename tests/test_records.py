@@ -315,3 +315,16 @@ def test_worst_of_unequal_values_in_both_orders():
     assert records.worst([0.3, 0.1]) == 0.3
     with pytest.raises(RecordError):
         records.worst([])
+
+
+def test_common_mode_error_at_each_sampling_edge():
+    time = [0.0, 200e-9, 300e-9, 800e-9, 900e-9]
+    record = {
+        "time": time,
+        records.VCMB: [0.95, 0.95, 0.92, 0.92, 0.90],
+        records.VCM_PIN: [0.9] * len(time),
+    }
+    errors = records.common_mode_errors(record, 2)
+    assert errors[0] == pytest.approx(0.935 - 0.9)
+    assert errors[1] == pytest.approx(0.92 - 0.9)
+    assert records.common_mode_errors(record, 2, first=1) == pytest.approx([0.02])

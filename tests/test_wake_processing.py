@@ -7,14 +7,16 @@ VDDD = 1.8
 SETTLED = 921
 
 
-def write_record(path, codes, stop_ns=wake.STOP_NS, level=None):
-    """A wrdata file in wr_singlescale form whose DOUT holds each code around its reading time."""
-    names = [records.CONVERTER[f"dout{bit}"] for bit in range(records.BITS)]
+def write_record(path, codes, stop_ns=wake.STOP_NS, level=None, vcmb=0.905, plate=0.897):
+    """A wrdata file in wr_singlescale form whose DOUT holds each code around its reading time,
+    with VCMB, VCM and the P plate held at fixed levels."""
+    names = [records.CONVERTER[f"dout{bit}"] for bit in range(records.BITS)] + [records.VCMB, records.VCM_PIN,
+                                                                                 wake.TOPP]
     rows = []
 
     def row(time_ns, code):
         bits = [level if level is not None else VDDD * ((code >> bit) & 1) for bit in range(records.BITS)]
-        rows.append(" ".join(f"{value:.6e}" for value in [time_ns * 1e-9] + bits))
+        rows.append(" ".join(f"{value:.6e}" for value in [time_ns * 1e-9] + bits + [vcmb, 0.9, plate]))
 
     row(0.0, 0)
     for conversion, code in enumerate(codes):
@@ -50,6 +52,14 @@ def test_recovery_at_the_third_conversion_reads_one_and_a_half_microseconds(tmp_
     assert figures["t_wake_us"] == pytest.approx(1.5)
     assert figures["settled_error_lsb"] == 0
     assert figures["input_error_lsb"] == pytest.approx(0.6)
+
+
+def test_common_mode_figures(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "wake.dat", [SETTLED] + conversions([SETTLED] * 12), vcmb=0.893, plate=0.9)
+    status, figures, _ = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["plate_pd_mv"] == pytest.approx(7.0)
+    assert figures["vcmb_error_mv"] == pytest.approx(7.0)
 
 
 def test_first_conversion_in_the_window_reads_half_a_microsecond():

@@ -59,13 +59,24 @@ def main():
         return module["cells"][name], pin, bit
 
     for pair in range(9):
-        # M straight from the sequencer flop on P, through one buffer on N
-        cell, pin, middle_p = driver("SWP_M", pair)
-        if cell and not cells[cell["type"]][0]:
-            fail(f"SWP_M[{pair}] is not driven by a flip-flop")
-        cell, pin, middle_n = driver("SWN_M", pair)
-        if cell and not (cells[cell["type"]][1][pin] == "(A)" and cell["connections"]["A"] == [middle_p]):
-            fail(f"SWN_M[{pair}] is not a buffered copy of SWP_M[{pair}]")
+        # M through one buffer on each side, both from the same sequencer flop
+        sources = []
+        middles = []
+        for side in ("P", "N"):
+            cell, pin, middle = driver(f"SW{side}_M", pair)
+            middles.append(middle)
+            if not cell:
+                continue
+            if cells[cell["type"]][0] or cells[cell["type"]][1][pin] != "(A)":
+                fail(f"SW{side}_M[{pair}] is not a buffer")
+                continue
+            source = cell["connections"]["A"][0]
+            sources.append(source)
+            if source not in drivers or not cells[module["cells"][drivers[source][0]]["type"]][0]:
+                fail(f"SW{side}_M[{pair}]'s buffer is not driven by a flip-flop")
+        if len(sources) == 2 and sources[0] != sources[1]:
+            fail(f"SWP_M[{pair}] and SWN_M[{pair}] come from different nets")
+        middle_p, middle_n = middles
 
         # every T and B gate has its own side's M as an input, and M high holds it low
         for side, middle in (("P", middle_p), ("N", middle_n)):
