@@ -313,3 +313,74 @@ The first decide runs that took residues for code_diff failed at all three corne
 converter had not been extended with its top plates. The post script refused the record,
 as it must. The deck was mended, and no longer saves the top plates since code_diff went
 back to the plain code difference (Code differences at small residues).
+
+Decision capture gated from the STB port
+----------------------------------------
+
+The first logic clocked its 29 decision and sequencer flip-flops straight from the STB
+port and gated CLKC with the same port. STB came from one 3/1.5 µm inverter in the delay
+cell with 0.4 ns edges, and the comparator's outputs began to move 0.43 to 0.47 ns after
+STB, so the flip-flops held their data by about 0.4 ns before any clock tree was added.
+STB now drives one clkbuf_8, whose output clocks every register and is also the strobe
+term of the CLKC gate, so the comparator resets only after the clock has reached the
+register's pins. In a single-bench run of decide at tt after the change (schematic, gates
+view) STB's 20 to 80 % edge took 0.08 to 0.09 ns, the register clock's 0.07 to 0.08 ns,
+and the comparator first moved 0.467 ns after the register clock, a capture margin of
+0.49 ns against the Liberty hold time; the co-simulated view now takes 0.1 ns for STB's
+edge, as for every other input.
+
+Switch controls one buffer apart
+--------------------------------
+
+The N side took each M control through a buffer from the P side's M net, so SWN_M8 fell
+0.17 ns after SWP_M8 and every step of the array began with a differential glitch on the
+top plates. Both sides now take M through their own buf_1 from the sequencer flip-flop and
+their own nor2b gates, kept as kit cells, and the netlist check of the logic bench
+requires the two buffers to hang on the same flip-flop output. OpenSTA gives SWP_M8 and
+SWN_M8 the same delays at every corner of the co-simulated view.
+
+Comparator outputs under unequal loads
+--------------------------------------
+
+OUTP drove 28 fF of cell inputs in the logic (27.99 fF at tt from the Liberty) and OUTN
+none, an unequal load that gives the nominal comparator a threshold of its own. A first
+repair took the high decisions from OUTP and the low ones from OUTN. The logic bench then
+reported 46 failures, "invalid switch state" and "moved the wrong way": where the
+comparator is reset by the CLK edge while a strobe is still on its way through the delay
+cell, the strobe arrives with both outputs high, and the register set both the high and
+the low bit of the pair, which turns on the VREFT and VREFB switches of one bottom plate
+together. The decision is again one bit, taken from OUTP, but OUTP now drives one buf_2
+and OUTN a mirrored buf_2 whose output is left open, so each comparator output carries one
+cell input, 1.807 fF at tt, whatever synthesis makes of the gates behind the buffer.
+
+Comparator noise estimate
+-------------------------
+
+No deck ran the comparator's .noise, so its 0.36 mV target rested on a hand estimate. The
+comp_noise bench now makes an estimate from .noise at every corner. A transient of the
+comparator with both inputs at the 0.9 V common mode gives the integration window T_int,
+from the 50 % point of the CLKC rise to the moment the latch nodes have fallen 0.1 V below
+VDDA, where the latch NMOS take over from the integrating nodes. A second instance is held
+at the state the window ends in: CLKC high, both inputs at 0.9 V, and the integrating nodes
+(SN, SP) and latch nodes (XN, XP) pinned to their transient voltages through 1 MH
+inductors, which set the operating point and leave every node free in the noise band. The
+noise at SN less SP is referred to the input, weighted by the window's boxcar response
+sinc²(πfT_int), whose noise bandwidth is 1/(2T_int), and integrated from 100 Hz, about the
+bin width of a 2^14-point record at 2 MS/s, so flicker noise above that frequency counts.
+The deck uses the sparse solver, because KLU does not support .noise. In single-bench runs
+(schematic) the estimate is 221 µV rms at tt, 197 µV at ss_cold and 256 µV at ff_hot, for
+windows of 0.55, 0.86 and 0.36 ns; the thermal part alone is 138 to 195 µV. Holding the
+state of the window's middle instead of its end moved the figure at tt by 1 %, and a window
+that ends where the latch PMOS begin to conduct gave 7 % less, so the chosen window errs
+high. It is not a transient noise simulation.
+
+Comparator latch nodes and their threshold
+------------------------------------------
+
+comp_check now ramps the differential input from -300 to +300 µV over 40 decisions and
+prints the nominal threshold. In single-bench runs with 28 fF on both outputs it read
+0.15 µV at tt, ss_cold and ff_hot, zero within the ramp's 15.4 µV step, and 28 fF on OUTP
+with none on OUTN left it unchanged, because two inverters stand between the latch and the
+outputs. The latch nodes themselves are sensitive: 1 fF added to XN alone moved the
+threshold to 463 µV at tt, about 0.3 LSB, so their wiring must match in the layout. The
+deck now loads each output with 5 fF, the logic's one buffer input and its wire.
