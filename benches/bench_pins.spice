@@ -19,6 +19,13 @@ vcm vcm_src 0 0.9
 rcm vcm_src vcm 1k
 ccm vcm 0 1p
 
+* the array starts as a long power-down leaves it, every bottom plate on VCMB and the top
+* plates tied to it; from the operating point with CLK low the plates would float at
+* leakage levels until the first CLK edge clears the logic
+.ic v(xdut.xcore.topp)=0.9 v(xdut.xcore.topn)=0.9
+.ic v(xdut.xcore.bp8)=0.9 v(xdut.xcore.bp7)=0.9 v(xdut.xcore.bp6)=0.9 v(xdut.xcore.bp5)=0.9 v(xdut.xcore.bp4)=0.9 v(xdut.xcore.bp3)=0.9 v(xdut.xcore.bp2)=0.9 v(xdut.xcore.bp1)=0.9 v(xdut.xcore.bp0)=0.9
+.ic v(xdut.xcore.bn8)=0.9 v(xdut.xcore.bn7)=0.9 v(xdut.xcore.bn6)=0.9 v(xdut.xcore.bn5)=0.9 v(xdut.xcore.bn4)=0.9 v(xdut.xcore.bn3)=0.9 v(xdut.xcore.bn2)=0.9 v(xdut.xcore.bn1)=0.9 v(xdut.xcore.bn0)=0.9
+
 * input driver and multiplexer
 rinp vinp_src vinp 500
 cinp vinp 0 1p

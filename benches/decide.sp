@@ -90,6 +90,16 @@ cl1_c dout1_c 0 20f
 cl0_c dout0_c 0 20f
 cldone_c done_c 0 20f
 
+* both arrays start as a long power-down leaves them, every bottom plate on VCMB and the top
+* plates tied to it; from the operating point with CLK low the plates would float at
+* leakage levels until the first CLK edge clears the logic
+.ic v(xgates.xcore.topp)=0.9 v(xgates.xcore.topn)=0.9
+.ic v(xgates.xcore.bp8)=0.9 v(xgates.xcore.bp7)=0.9 v(xgates.xcore.bp6)=0.9 v(xgates.xcore.bp5)=0.9 v(xgates.xcore.bp4)=0.9 v(xgates.xcore.bp3)=0.9 v(xgates.xcore.bp2)=0.9 v(xgates.xcore.bp1)=0.9 v(xgates.xcore.bp0)=0.9
+.ic v(xgates.xcore.bn8)=0.9 v(xgates.xcore.bn7)=0.9 v(xgates.xcore.bn6)=0.9 v(xgates.xcore.bn5)=0.9 v(xgates.xcore.bn4)=0.9 v(xgates.xcore.bn3)=0.9 v(xgates.xcore.bn2)=0.9 v(xgates.xcore.bn1)=0.9 v(xgates.xcore.bn0)=0.9
+.ic v(xcosim.xcore.topp)=0.9 v(xcosim.xcore.topn)=0.9
+.ic v(xcosim.xcore.bp8)=0.9 v(xcosim.xcore.bp7)=0.9 v(xcosim.xcore.bp6)=0.9 v(xcosim.xcore.bp5)=0.9 v(xcosim.xcore.bp4)=0.9 v(xcosim.xcore.bp3)=0.9 v(xcosim.xcore.bp2)=0.9 v(xcosim.xcore.bp1)=0.9 v(xcosim.xcore.bp0)=0.9
+.ic v(xcosim.xcore.bn8)=0.9 v(xcosim.xcore.bn7)=0.9 v(xcosim.xcore.bn6)=0.9 v(xcosim.xcore.bn5)=0.9 v(xcosim.xcore.bn4)=0.9 v(xcosim.xcore.bn3)=0.9 v(xcosim.xcore.bn2)=0.9 v(xcosim.xcore.bn1)=0.9 v(xcosim.xcore.bn0)=0.9
+
 .options method=trap chgtol=1e-15 klu num_threads=1
 
 .control

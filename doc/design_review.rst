@@ -170,10 +170,11 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - a latent race in the macro
      - STB is buffered, and the CLKC gate takes its strobe from a leaf of the register's
        clock net.
-     - Row decision_capture (decide's capture_ns at every corner), met on the gates at
-       0.48, 0.76 and 0.36 ns at tt, ss_cold and ff_hot in single-bench runs. The repair is
-       not made yet (pending item review_repairs), and the run on the routed netlist comes
-       with the OpenROAD flow (pending item routed_logic).
+     - Row decision_capture (decide's capture_ns at every corner), now measured from the
+       register clock behind the buffer. STB drives one clkbuf_8 whose output clocks the
+       registers and gates CLKC; decide at tt gave 0.49 ns in a single-bench run after the
+       change (design notes, Decision capture gated from the STB port). The run on the
+       routed netlist comes with the OpenROAD flow (pending item routed_logic).
    * - R21
      - boot_gate_stress failed at every corner, with 1.915 V on MPG at tt. The rising S edge
        kicks node P through the gates of MNPS and MPP while its only pull-up, the 0.5 µm MPP,
@@ -204,15 +205,18 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - leaves the SNDR rows unsupported
      - A comp_noise deck runs the comparator's .noise at every corner and reports an
        estimate.
-     - Row comparator_noise with the comp_noise deck, which is not built yet (pending).
+     - Row comparator_noise with the comp_noise deck at every corner, an estimate from
+       .noise (221, 197 and 256 µV at tt, ss_cold and ff_hot in single-bench runs; design
+       notes, Comparator noise estimate). The model's noise term comes with the model.
    * - R24
      - The N side's M control passed one more buffer than the P side's, so SWN_M8 fell
        0.17 ns after SWP_M8 and each step started with a differential glitch on the top
        plates.
      - erodes the settling window
      - Both sides of a pair pass the same number of stages.
-     - Row settling at every corner. The repair that equalises the stages is not made yet
-       (pending item review_repairs).
+     - Row settling at every corner. Both sides take M through their own buffer from the
+       sequencer flip-flop, and the logic bench's netlist check requires it (design notes,
+       Switch controls one buffer apart).
    * - R25
      - The logic's 1,721 transistors took about 90 % of every Newton iteration, so a
        conversion cost 54 to 70 s alone and 130 s under load, and CI took 117 of its 120
@@ -262,9 +266,10 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - fails a correct design
      - wrong_decisions counts residues of at least 0.2 LSB, and both comparator outputs
        carry equal loads.
-     - Row wrong_decisions counts from 0.2 LSB. The equal output loads and comp_check's
-       print of the nominal threshold come with the circuit repairs (pending item
-       review_repairs).
+     - Row wrong_decisions counts from 0.2 LSB. OUTP drives one buffer of the logic and
+       OUTN a mirrored dummy (design notes, Comparator outputs under unequal loads), and
+       row comparator_threshold holds comp_check's nominal threshold within 0.2 LSB at every
+       corner.
    * - R30
      - On the routed netlist the clock tree adds about 0.3 ns at ff_hot and 0.8 ns at
        ss_cold to STB-to-CLKC, so the Liberty-delay view differs by a factor of 2 to 3 and
