@@ -9,8 +9,8 @@
 + SWN_M8 SWN_M7 SWN_M6 SWN_M5 SWN_M4 SWN_M3 SWN_M2 SWN_M1 SWN_M0
 
 * sampling switches
-xbootp VINP TOPP CLK PD GLOWP VDDA VSSA umasar_boot
-xbootn VINN TOPN CLK PD GLOWN VDDA VSSA umasar_boot
+xbootp VINP TOPP CLK PD GLOWP VCMB VDDA VSSA umasar_boot
+xbootn VINN TOPN CLK PD GLOWN VCMB VDDA VSSA umasar_boot
 
 * capacitor arrays
 xcdac TOPP TOPN BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0

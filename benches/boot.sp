@@ -10,9 +10,16 @@ vsrc src 0 pwl(0 0.5 0.8u 0.5 0.81u 0.7 1.8u 0.7 1.81u 0.9 2.8u 0.9 2.81u 1.1 3.
 rsrc src vin 500
 cvin vin 0 1p
 
-xb vin top clk pd glow vdda 0 umasar_boot
+vvcmb vcmb 0 0.9
+xb vin top clk pd glow vcmb vdda 0 umasar_boot
 ctop top 0 4.7p
 cglow glow 0 5f
+
+* first sampling phase from a top plate at ground, at the lowest and the highest level
+.ic v(top)=0
+vground ground 0 pwl(0 0 3.76u 0 3.77u {vdd} 3.97u {vdd} 3.98u 0)
+sground top 0 ground 0 groundswitch
+.model groundswitch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
 
 * 20 uA test current late in every sample phase, for the on-resistance
 itest top 0 pulse(0 20u 120n 1n 1n 120n 500n)
@@ -20,62 +27,71 @@ itest top 0 pulse(0 20u 120n 1n 1n 120n 500n)
 .control
 set num_threads=1
 tran 0.1n 5u 0 0.01n
+rusage everything
 
 let vsup = v(vdda)[0]
 let half = vsup/2
 
-* gate to source and drain of every device
+* gate to source, drain and body of every device
+* the boosted gate is left out against the substrate: whenever g is above vdda the
+* channels of msw, mni and mnpg are inverted and sit at vin
 let st = 0
 let st = max(st, vecmax(abs(v(pd) - v(xb.pdb))))
 let st = max(st, vecmax(abs(v(pd) - v(vdda))))
 let st = max(st, vecmax(abs(v(pd))))
 let st = max(st, vecmax(abs(v(clk) - v(xb.sb))))
 let st = max(st, vecmax(abs(v(clk) - v(vdda))))
-let st = max(st, vecmax(abs(v(xb.pdb) - v(xb.sb))))
-let st = max(st, vecmax(abs(v(xb.pdb) - v(vdda))))
 let st = max(st, vecmax(abs(v(clk) - v(xb.na))))
+let st = max(st, vecmax(abs(v(clk))))
 let st = max(st, vecmax(abs(v(xb.na) - v(xb.pdb))))
 let st = max(st, vecmax(abs(v(xb.pdb))))
+let st = max(st, vecmax(abs(v(xb.pdb) - v(xb.sb))))
+let st = max(st, vecmax(abs(v(vdda) - v(xb.pdb))))
 let st = max(st, vecmax(abs(v(xb.s) - v(xb.sb))))
-let st = max(st, vecmax(abs(v(xb.sb) - v(vdda))))
+let st = max(st, vecmax(abs(v(vdda) - v(xb.sb))))
 let st = max(st, vecmax(abs(v(xb.sb))))
 let st = max(st, vecmax(abs(v(xb.s) - v(xb.sbb))))
-let st = max(st, vecmax(abs(v(xb.s) - v(vdda))))
+let st = max(st, vecmax(abs(v(vdda) - v(xb.s))))
 let st = max(st, vecmax(abs(v(xb.s))))
-let st = max(st, vecmax(abs(v(xb.ct) - v(xb.g))))
-let st = max(st, vecmax(abs(v(xb.g) - v(vdda))))
-let st = max(st, vecmax(abs(v(xb.cb) - v(xb.cbg))))
-let st = max(st, vecmax(abs(v(xb.cbg))))
 let st = max(st, vecmax(abs(v(xb.s) - v(xb.sd1))))
 let st = max(st, vecmax(abs(v(xb.sd) - v(xb.sd1))))
-let st = max(st, vecmax(abs(v(xb.sd1) - v(vdda))))
+let st = max(st, vecmax(abs(v(vdda) - v(xb.sd1))))
 let st = max(st, vecmax(abs(v(xb.sd1))))
 let st = max(st, vecmax(abs(v(xb.cbg) - v(xb.s))))
-let st = max(st, vecmax(abs(v(xb.cbg) - v(xb.sd))))
-let st = max(st, vecmax(abs(v(xb.sd) - v(vdda))))
 let st = max(st, vecmax(abs(v(xb.nb) - v(xb.s))))
 let st = max(st, vecmax(abs(v(xb.nb) - v(xb.sd))))
 let st = max(st, vecmax(abs(v(xb.sd))))
-let st = max(st, vecmax(abs(v(xb.g) - v(xb.p))))
-let st = max(st, vecmax(abs(v(xb.ct) - v(xb.p))))
+let st = max(st, vecmax(abs(v(xb.cbg) - v(xb.sd))))
+let st = max(st, vecmax(abs(v(vdda) - v(xb.sd))))
 let st = max(st, vecmax(abs(v(xb.p) - v(xb.s))))
 let st = max(st, vecmax(abs(v(xb.cb) - v(xb.s))))
+let st = max(st, vecmax(abs(v(xb.g) - v(xb.p))))
 let st = max(st, vecmax(abs(v(xb.cb) - v(xb.g))))
-let st = max(st, vecmax(abs(v(xb.g) - v(vin))))
+let st = max(st, vecmax(abs(v(xb.ct) - v(xb.p))))
+let st = max(st, vecmax(abs(v(xb.ct) - v(xb.g))))
+let st = max(st, vecmax(abs(v(vdda) - v(xb.g))))
+let st = max(st, vecmax(abs(v(xb.cb) - v(xb.cbg))))
+let st = max(st, vecmax(abs(v(xb.cbg))))
+let st = max(st, vecmax(abs(v(vin) - v(xb.g))))
 let st = max(st, vecmax(abs(v(vdda) - v(xb.y))))
+let st = max(st, vecmax(abs(v(vdda))))
 let st = max(st, vecmax(abs(v(xb.sbb) - v(xb.y))))
 let st = max(st, vecmax(abs(v(xb.sbb))))
-let st = max(st, vecmax(abs(v(xb.g) - v(top))))
+let st = max(st, vecmax(abs(v(top) - v(xb.g))))
+let st = max(st, vecmax(abs(v(pd) - v(top))))
+let st = max(st, vecmax(abs(v(pd) - v(vcmb))))
+let st = max(st, vecmax(abs(v(vcmb) - v(xb.pdb))))
+let st = max(st, vecmax(abs(v(top) - v(xb.pdb))))
 let st = max(st, vecmax(abs(v(xb.ln) - v(xb.s))))
 let st = max(st, vecmax(abs(v(xb.gln) - v(xb.y))))
 let st = max(st, vecmax(abs(v(xb.ln) - v(xb.y))))
 let st = max(st, vecmax(abs(v(xb.gln) - v(xb.s))))
 let st = max(st, vecmax(abs(v(xb.y))))
 let st = max(st, vecmax(abs(v(xb.glb) - v(xb.gln))))
-let st = max(st, vecmax(abs(v(xb.gln) - v(vdda))))
+let st = max(st, vecmax(abs(v(vdda) - v(xb.gln))))
 let st = max(st, vecmax(abs(v(xb.gln))))
-let st = max(st, vecmax(abs(v(xb.glb) - v(glow))))
-let st = max(st, vecmax(abs(v(xb.glb) - v(vdda))))
+let st = max(st, vecmax(abs(v(glow) - v(xb.glb))))
+let st = max(st, vecmax(abs(v(vdda) - v(xb.glb))))
 let st = max(st, vecmax(abs(v(xb.glb))))
 let stress_ratio = st/vsup
 
