@@ -384,3 +384,20 @@ with none on OUTN left it unchanged, because two inverters stand between the lat
 outputs. The latch nodes themselves are sensitive: 1 fF added to XN alone moved the
 threshold to 463 µV at tt, about 0.3 LSB, so their wiring must match in the layout. The
 deck now loads each output with 5 fF, the logic's one buffer input and its wire.
+
+Array state at the start of a deck
+----------------------------------
+
+The whole-converter decks start from the operating point with CLK low, where the sampling
+switches are off and the logic has not yet been cleared, so the array's plates float at
+leakage levels. In a single-bench run of convert at tt on commit 0296ac3 (schematic,
+before the top-plate tie) the top plates started at 0.06 V, the first sampling pulled VCMB
+to 1.04 V, and VCMB stood 126.6, 60.9 and 28.0 mV from VCM at the first three sampling
+edges. With the top plates alone set to 0.9 V at the operating point, VCMB still fell to
+0.81 V within 5 ns, because the bottom plates floated at 0.647 V until the first CLK edge
+cleared the logic and joined them to VCMB; VCMB stood 70.4 mV below VCM at the first
+sampling edge. The decks now set every plate of the array to 0.9 V at the operating point,
+the state that a long power-down leaves with the logic cleared and the top plates tied to
+VCMB, and the same run then kept VCMB within 7.1 mV of VCM at every sampling edge. convert
+and wake print this distance (vcmb_error_mv), and wake prints the P plate's distance from
+VCMB as power-down ends (plate_pd_mv), which read 297.7 mV at tt before the tie.
