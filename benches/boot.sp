@@ -19,7 +19,9 @@ cglow glow 0 5f
 .ic v(top)=0
 vground ground 0 pwl(0 0 3.76u 0 3.77u {vdd} 3.97u {vdd} 3.98u 0)
 sground top 0 ground 0 groundswitch
-.model groundswitch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+* 2 kohm: top reaches ground well before the sampling edge; through 10 ohm it fell
+* at 20 V/ns, which no circuit of the converter does, and kicked the held gate below ground
+.model groundswitch sw vt={vdd/2} vh=0.1 ron=2k roff=1e12
 
 * 20 uA test current late in every sample phase, for the on-resistance
 itest top 0 pulse(0 20u 120n 1n 1n 120n 500n)
@@ -95,6 +97,25 @@ let st = max(st, vecmax(abs(v(vdda) - v(xb.glb))))
 let st = max(st, vecmax(abs(v(xb.glb))))
 let stress_ratio = st/vsup
 
+* the boosted path alone: devices with their gate on g, ct or p, or a terminal on g, ct, cb or p
+let bst = 0
+let bst = max(bst, vecmax(abs(v(top) - v(xb.g))))
+let bst = max(bst, vecmax(abs(v(vin) - v(xb.g))))
+let bst = max(bst, vecmax(abs(v(xb.cb) - v(xb.g))))
+let bst = max(bst, vecmax(abs(v(xb.g) - v(xb.p))))
+let bst = max(bst, vecmax(abs(v(xb.ct) - v(xb.p))))
+let bst = max(bst, vecmax(abs(v(xb.ct) - v(xb.g))))
+let bst = max(bst, vecmax(abs(v(vdda) - v(xb.g))))
+let bst = max(bst, vecmax(abs(v(vdda) - v(xb.y))))
+let bst = max(bst, vecmax(abs(v(vdda))))
+let bst = max(bst, vecmax(abs(v(xb.p) - v(xb.s))))
+let bst = max(bst, vecmax(abs(v(xb.cb) - v(xb.s))))
+let bst = max(bst, vecmax(abs(v(xb.s))))
+let bst = max(bst, vecmax(abs(v(vdda) - v(xb.s))))
+let bst = max(bst, vecmax(abs(v(xb.cb) - v(xb.cbg))))
+let bst = max(bst, vecmax(abs(v(xb.cbg))))
+let boost_stress_ratio = bst/vsup
+
 * on-resistance in the second sample phase of every input level
 let dv = v(vin) - v(top)
 let ron_max_ohm = 0
@@ -122,6 +143,7 @@ meas tran iavg avg i(vdda) from=1u to=5u
 let ivdda_avg_ua = -iavg*1e6
 
 echo "stress_ratio = $&stress_ratio"
+echo "boost_stress_ratio = $&boost_stress_ratio"
 echo "ron_max_ohm = $&ron_max_ohm"
 echo "t_glow_ns = $&t_glow_ns"
 echo "ivdda_avg_ua = $&ivdda_avg_ua"
