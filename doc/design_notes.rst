@@ -401,3 +401,47 @@ the state that a long power-down leaves with the logic cleared and the top plate
 VCMB, and the same run then kept VCMB within 7.1 mV of VCM at every sampling edge. convert
 and wake print this distance (vcmb_error_mv), and wake prints the P plate's distance from
 VCMB as power-down ends (plate_pd_mv), which read 297.7 mV at tt before the tie.
+
+Gate stress of the sampling switch
+----------------------------------
+
+The first BOOT exceeded VDDA across a gate at every corner: stress_ratio 1.064 at tt,
+1.082 at ss_cold and 1.055 at ff_hot (boot bench, schematic). The boosted gate was not the
+cause. The rising S edge coupled through the gates of MNPS and MPP into node P while its
+only pull-up, a 0.5 µm MPP, was turning off, and P reached 1.916 V with G at 0 V. The falls
+of P and SBB then pushed G and Y to -0.10 V, and inverter outputs overshot the rails by 50
+to 70 mV. In the converter, a first sampling phase from a top plate at ground gave 1.816 V
+from G to TOP, because G boosted while TOP was still rising.
+
+A second design slowed the edges that start the sample phase (a 0.42 µm NAND pull-down
+and a 0.5 µm MPS) and left the hold edge fast. MNPS became short and small, so that little
+gate charge reaches P, and MPP 1 µm. SBB falls late, so MNY holds G and Y while P falls. CB
+is grounded only after G has fallen, and a 1 µm long MND1 holds CB for a few nanoseconds
+so that TOP follows VIN before the boost. The boot bench now starts a sampling phase from
+a grounded top plate at its lowest and its highest input level and checks every gate
+against its source, drain and body. The boosted path then stayed within VDDA (G to TOP at
+most 0.994 VDDA), and stress_ratio read 1.037 at tt, 1.047 at ss_cold and 1.035 at ff_hot
+(single-bench runs of commit efaff23),
+set by CBG 77 mV below ground at ss_cold and GLB and GLN 65 mV past their rails at tt.
+
+A third design loads the kicked nodes: about 20 fF of MIM on SBB, 2 × 2 µm MIM on GLN
+and GLB, a 2 × 2 µm MIM from P to CB so that P follows CB in the boost, a 6 µm MNCB that
+holds CB while G charges, and 0.6 µm MNS and 0.42 µm MPB1 and MNB1 for slower S and CBG
+edges; MPSB, MPL1, MPL2 and MNO1 were widened to keep the gate-low flag within 0.95 ns of
+the clock edge at ss_cold. stress_ratio reads 1.017 at tt, 1.025 at ss_cold and 1.018 at
+ff_hot, with R_on of 89 to 105 Ω (single-bench runs of the boot bench on commit 7d211b0,
+schematic); the
+boosted path alone (boost_stress_ratio) reads 1.013 to 1.018, set by S and P overshooting
+at their edges. The bench's switch that grounds the top plate before its first phase now
+has 2 kΩ in place of 10 Ω, whose 20 V/ns fall of the plate no converter circuit makes and
+which alone kicked G 36 mV below ground. A capacitor on CBG was tried and dropped, because CB then grounds late and
+MPC sees 1.025 VDDA from G to CT; 10 fF from P to ground made P lag CB in the boost.
+
+The remainder is the Miller overshoot of a CMOS output at its input's edge, which is never
+zero. On one inverter alone (not a signoff bench) the overshoot followed dVin/dt · Cgd ·
+R_hold for slow edges, 18.4, 9.0 and 4.3 mV at 0.5, 1 and 2 ns with a 1 µm holder, nearly
+independent of load and holder width, and Cgd/(Cgd + C_load) · ΔV for fast ones, 192 to
+14 mV at 20 ps for 0 to 50 fF of load; the smallest case of the grid was 3.0 mV. Inside
+BOOT even PDB, whose input never moves, reached 1.8027 V at tt from its neighbours'
+edges. The row boot_gate_stress, at most 1.0 VDDA with no margin, is not met after these
+three designs and stays pending with its figures.

@@ -185,7 +185,11 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - A stronger pull-up or a small capacitor on P, the gate of MNPS taken from a node that
        does not kick, a keeper on Y and slower S and SBB drivers. The boot bench includes
        the first sampling phase from a top plate at ground.
-     - Row boot_gate_stress, not met (pending). The repair of BOOT is not made yet.
+     - Row boot_gate_stress, not met and pending after three recorded designs: 1.017 VDDA
+       at tt, 1.025 at ss_cold and 1.018 at ff_hot in single-bench runs, from 1.064, 1.082
+       and 1.055. The first sampling phase from a grounded top plate is in the boot bench,
+       and G to TOP stays within VDDA there. The remainder is Miller overshoot of CMOS
+       outputs, which no size removes (design notes, Gate stress of the sampling switch).
    * - R22
      - The top plates float. A run started with them near ground, and a long power-down lets
        them drift there, so the first sampling pulled their charge through the bottom plates
@@ -197,8 +201,13 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - The top plates are tied to VCMB in power-down. decide starts from the operating point
        and counts its first conversion, and wake powers down long enough for the plates to
        reach their power-down level.
-     - Rows decision_time and wakeup. The top-plate tie in power-down is not made yet
-       (pending item vcmb_recovery).
+     - BOOT ties its top plate to VCMB through an lvt transmission gate while PD is high,
+       and row top_plate_power_down holds the P plate within 50 mV of VCMB as wake's
+       power-down ends (0 mV at tt, 5.7 mV at ss_cold in single-bench runs, 298 mV without
+       the tie). The whole-converter decks start with every plate at 0.9 V, the state a long
+       power-down leaves; convert and wake print VCMB's distance from VCM at each sampling
+       edge (design notes, Array state at the start of a deck). Rows decision_time and
+       wakeup. VCMB's steady offset under conversion is listed as pending item vcmb_drift.
    * - R23
      - No deck ran the comparator's .noise, so its 0.36 mV target and the model's noise term
        rested on no simulation. A hand estimate from the transient gives 0.14 to 0.22 mV.
