@@ -383,7 +383,8 @@ prints the nominal threshold. In single-bench runs with 28 fF on both outputs it
 with none on OUTN left it unchanged, because two inverters stand between the latch and the
 outputs. The latch nodes themselves are sensitive: 1 fF added to XN alone moved the
 threshold to 463 µV at tt, about 0.3 LSB, so their wiring must match in the layout. The
-deck now loads each output with 5 fF, the logic's one buffer input and its wire.
+deck now loads each output with 5 fF, the logic's one buffer input and its wire, and read
+0.15 µV at tt in a single-bench run with that load.
 
 Array state at the start of a deck
 ----------------------------------
