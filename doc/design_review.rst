@@ -172,8 +172,9 @@ A finding whose test comes with a part that is not built yet says so and stands 
        clock net.
      - Row decision_capture (decide's capture_ns at every corner), now measured from the
        register clock behind the buffer. STB drives one clkbuf_8 whose output clocks the
-       registers and gates CLKC; decide at tt gave 0.49 ns in a single-bench run after the
-       change (design notes, Decision capture gated from the STB port). The run on the
+       registers and gates CLKC; the row reads 0.49, 0.74 and 0.37 ns at tt, ss_cold and ff_hot
+       in the CI run of commit 1da05bd (design notes, Decision capture gated from the STB
+       port). The run on the
        routed netlist comes with the OpenROAD flow (pending item routed_logic).
    * - R21
      - boot_gate_stress failed at every corner, with 1.915 V on MPG at tt. The rising S edge
@@ -186,8 +187,8 @@ A finding whose test comes with a part that is not built yet says so and stands 
        does not kick, a keeper on Y and slower S and SBB drivers. The boot bench includes
        the first sampling phase from a top plate at ground.
      - Row boot_gate_stress, not met and pending after three recorded designs: 1.017 VDDA
-       at tt, 1.025 at ss_cold and 1.018 at ff_hot in single-bench runs, from 1.064, 1.082
-       and 1.055. The first sampling phase from a grounded top plate is in the boot bench,
+       at tt, 1.025 at ss_cold and 1.018 at ff_hot in the CI run of commit 1da05bd, from
+       1.064, 1.082 and 1.055. The first sampling phase from a grounded top plate is in the boot bench,
        and G to TOP stays within VDDA there. The remainder is Miller overshoot of CMOS
        outputs, which no size removes (design notes, Gate stress of the sampling switch).
    * - R22
@@ -203,10 +204,11 @@ A finding whose test comes with a part that is not built yet says so and stands 
        reach their power-down level.
      - BOOT ties its top plate to VCMB through an lvt transmission gate while PD is high,
        and row top_plate_power_down holds the P plate within 50 mV of VCMB as wake's
-       power-down ends (0 mV at tt, 5.7 mV at ss_cold in single-bench runs, 298 mV without
-       the tie). The whole-converter decks start with every plate at 0.9 V, the state a long
+       power-down ends (0 mV at tt and 5.8 mV at ss_cold in the CI run of commit 1da05bd,
+       298 mV without the tie in a single-bench run). The whole-converter decks start with every plate at 0.9 V, the state a long
        power-down leaves; convert and wake print VCMB's distance from VCM at each sampling
-       edge (design notes, Array state at the start of a deck). Rows decision_time and
+       edge (design notes, Array state at the start of a deck). Rows decision_time (123.8 ns
+       at ss_cold in the CI run of commit 1da05bd, against 139.4 ns in that of a541985) and
        wakeup. VCMB's steady offset under conversion is listed as pending item vcmb_drift.
    * - R23
      - No deck ran the comparator's .noise, so its 0.36 mV target and the model's noise term
@@ -215,8 +217,8 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - A comp_noise deck runs the comparator's .noise at every corner and reports an
        estimate.
      - Row comparator_noise with the comp_noise deck at every corner, an estimate from
-       .noise (221, 197 and 256 µV at tt, ss_cold and ff_hot in single-bench runs; design
-       notes, Comparator noise estimate). The model's noise term comes with the model.
+       .noise (221, 197 and 256 µV at tt, ss_cold and ff_hot in the CI run of commit
+       1da05bd; design notes, Comparator noise estimate). The model's noise term comes with the model.
    * - R24
      - The N side's M control passed one more buffer than the P side's, so SWN_M8 fell
        0.17 ns after SWP_M8 and each step started with a differential glitch on the top
@@ -237,8 +239,8 @@ A finding whose test comes with a part that is not built yet says so and stands 
        corner, the gates view runs where the logic's own timing or current is the figure,
        and every bench is a plain deck run by signoff.
      - CI's wall time, recorded in Simulation cost, CI on eight cores. Row
-       logic_views_agree. Row logic_views_delay is not met (1.31 to 1.66 against 1.2 in the
-       CI run of 301e90b) and is pending, because the view follows the Liberty and the gates the kit's cell SPICE
+       logic_views_agree. Row logic_views_delay is not met (1.34 to 1.73 against 1.2 in the
+       CI run of 1da05bd) and is pending, because the view follows the Liberty and the gates the kit's cell SPICE
        (design notes). Every bench is a plain deck run by signoff.
    * - R26
      - Plain decks at a 0.2 ns step decided against residues of up to 0.87 LSB with either

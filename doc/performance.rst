@@ -286,6 +286,12 @@ on this machine's eight cores; the wall and CPU times are those of bash's ``time
      - 29 min
      - 188 min
      - SIGNOFF OPEN; .ci/run exited 0 (1,709 s), the machine otherwise idle
+   * - 1da05bd
+     - as a541985, with the circuit repairs (buffered register clock, BOOT's third design,
+       the top-plate tie) and the comp_noise deck
+     - 28.5 min
+     - 193 min
+     - SIGNOFF OPEN; .ci/run exited 0, the machine otherwise idle; spec 1,390 s, faults 312 s
 
 The run of fe2f372 was made as::
 
@@ -328,6 +334,11 @@ conversions, was:
      - both
      - tt, ss_cold, ff_hot
      - 264, 271, 241 a pair
+
+In the CI run of 1da05bd the same figures were: convert 22.8 to 25.0 s a conversion (tt,
+ss_cold, ff_hot, the two runs at DLY = 00 and five samples; 250 to 275 s for eleven),
+ripple 21.5 to 24.3 s, wake 21.1 to 21.9 s, power 118 s on the gates (612 s for its 2.6 µs)
+and decide 287, 290 and 263 s a pair at tt, ss_cold and ff_hot.
 
 The same power deck read 51.87 µW of analog power in this run against 56.90 µW in the
 single-bench run above, whose deck held the same circuit with its pin network written out

@@ -58,7 +58,7 @@ judged there alone.
 
 <!-- results: written by doc/results_table.py from a sign-off run; do not edit by hand -->
 
-Verdict: `SIGNOFF OPEN` (CI run of commit a541985 on a clean clone with .ci/run and an empty HOME, 29 min; figures from the schematic).
+Verdict: `SIGNOFF OPEN` (CI run of commit 1da05bd on a clean clone with .ci/run and an empty HOME, 29 min; figures from the schematic).
 
 | check | item | status | as signoff printed it | pending reason |
 |---|---|---|---|---|
@@ -68,15 +68,15 @@ Verdict: `SIGNOFF OPEN` (CI run of commit a541985 on a clean clone with .ci/run 
 | arcs |  | n/a | no Liberty is given, and [[spec]] rows judge the model: UMASAR is a converter macro, not a cell library: its specification rows judge it, through transistor benches and the converter model |  |
 | reference |  | n/a | no Liberty is given, and [[spec]] rows judge the model: UMASAR is a converter macro, not a cell library: its specification rows judge it, through transistor benches and the converter model |  |
 | spec | function_tt | pass | 0.4 LSB (at most 1) at tt |  |
-| spec | function | pass | 0.428571 LSB (at most 1) at ff_hot; 3 values from 0.4 to 0.42857 |  |
-| spec | function_mismatch | pass | 0.5 LSB (at most 1) at tt sample 4; 5 values from 0.25 to 0.5 |  |
-| spec | decision_time | pass | 139.36 ns (at most 200) at ss_cold; 3 values from 58.47 to 139.36 |  |
+| spec | function | pass | 0.428571 LSB (at most 1) at ss_cold; 3 values from 0.4 to 0.42857 |  |
+| spec | function_mismatch | pass | 0.4 LSB (at most 1) at tt sample 1; 5 values from 0.25 to 0.4 |  |
+| spec | decision_time | pass | 123.82 ns (at most 200) at ss_cold; 3 values from 58.48 to 123.82 |  |
 | spec | sndr | fail | there is no [[bench]] named model yet | comes with the model; the FFT of the model's 2^14-point record is not built yet |
 | spec | inl | fail | there is no [[bench]] named model yet | comes with the model; the code-density record of 30 seeds is not built yet |
 | spec | supply_ripple | pass | 0 LSB (at most 1) at tt; 3 values from 0 to 0 |  |
-| spec | supply_ripple_mismatch | pass | 0.5 LSB (at most 1) at tt sample 1; 5 values from 0 to 0.5 |  |
-| spec | power | pass | 51.8738 uW (at most 160) at tt |  |
-| spec | powerdown_current | pass | 1.42216 uA (at most 2) at ff_hot; 3 values from 0.024257 to 1.4222 |  |
+| spec | supply_ripple_mismatch | pass | 0.25 LSB (at most 1) at tt sample 1; 5 values from 0 to 0.25 |  |
+| spec | power | pass | 55.2017 uW (at most 160) at tt |  |
+| spec | powerdown_current | pass | 1.15766 uA (at most 2) at ff_hot; 3 values from 0.023424 to 1.1577 |  |
 | spec | wakeup | pass | 0.5 us (at most 5) at tt; 3 values from 0.5 to 0.5 |  |
 | spec | model_agreement | fail | there is no [[bench]] named agree yet | comes with the model; the agree bench needs the model's codes |
 | spec | vcm_buffer_stability | pass | 91.0383 deg (at least 60) at tt; 3 values from 91.038 to 91.063 |  |
@@ -86,26 +86,29 @@ Verdict: `SIGNOFF OPEN` (CI run of commit a541985 on a clean clone with .ci/run 
 | spec | flow_routing | fail | there is no [[bench]] named flow yet | comes with the OpenROAD flow; the logic is synthesised but not placed or routed yet |
 | spec | flow_setup | fail | there is no [[bench]] named flow yet | comes with the OpenROAD flow; no routed netlist to time yet |
 | spec | flow_hold | fail | there is no [[bench]] named flow yet | comes with the OpenROAD flow; no routed netlist to time yet |
-| spec | settling | pass | 0.0106 LSB (at most 0.25) at ss_cold; 3 values from 0.0031 to 0.0106 |  |
-| spec | settling_mismatch | pass | 0.0049 LSB (at most 0.25) at tt sample 4; 5 values from 0.0033 to 0.0049 |  |
-| spec | settling_fast_delay | pass | 0.0052 LSB (at most 0.25) at ff_hot dly0=0 |  |
-| spec | settling_fast_delay_low_supply | pass | 0.0276 LSB (at most 0.25) at ff_hot dly0=0 vdd=1.62 vddd=1.62 |  |
-| spec | function_dly00 | pass | 0.428571 LSB (at most 1) at ff_hot dly0=0 |  |
+| spec | settling | pass | 0.008 LSB (at most 0.25) at ss_cold; 3 values from 0.0009 to 0.008 |  |
+| spec | settling_mismatch | pass | 0.0029 LSB (at most 0.25) at tt sample 3; 5 values from 0.0012 to 0.0029 |  |
+| spec | settling_fast_delay | pass | 0.002 LSB (at most 0.25) at ff_hot dly0=0 |  |
+| spec | settling_fast_delay_low_supply | pass | 0.0213 LSB (at most 0.25) at ff_hot dly0=0 vdd=1.62 vddd=1.62 |  |
+| spec | function_dly00 | pass | 0.4 LSB (at most 1) at ff_hot dly0=0 |  |
 | spec | wrong_decisions | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |  |
 | spec | logic_views_agree | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |  |
-| spec | logic_views_delay | fail | 1.6624 (at most 1.2) at ss_cold; 3 values from 1.309 to 1.6624, 3 outside | decide's delay_ratio reads 1.44 at tt, 1.66 at ss_cold and 1.31 at ff_hot against 1.2 (schematic, CI run of fe2f372): the co-simulated view takes its delays from the Liberty, characterised with layout parasitics, and the gates run the kit's cell SPICE without them, so STB to the 256 pair takes 0.89 to 1.07 ns against 0.61 to 0.83 ns at tt (design notes, Co-simulated delays against the kit's cell netlists); one attempt recorded |
-| spec | decision_capture | pass | 0.3671 ns (at least 0.1) at ff_hot; 3 values from 0.3671 to 0.7582 |  |
+| spec | logic_views_delay | fail | 1.725 (at most 1.2) at ss_cold; 3 values from 1.3367 to 1.725, 3 outside | decide's delay_ratio reads 1.54 at tt, 1.73 at ss_cold and 1.35 at ff_hot against 1.2 (schematic, single-bench runs of commits 0296ac3 and 7d211b0; 1.44, 1.66 and 1.31 before STB was buffered): the co-simulated view takes its delays from the Liberty, characterised with layout parasitics, and the gates run the kit's cell SPICE without them, so STB to the 256 pair takes 0.99 to 1.35 ns against 0.68 to 0.99 ns at tt (design notes, Co-simulated delays against the kit's cell netlists); one attempt recorded |
+| spec | decision_capture | pass | 0.3666 ns (at least 0.1) at ff_hot; 3 values from 0.3666 to 0.742 |  |
 | spec | function_ramp | pass | 0 (at most 0) at tt |  |
 | spec | supply_ripple_margin | pass | 0 LSB (at most 0.75) at tt; 3 values from 0 to 0 |  |
-| spec | supply_ripple_margin_mismatch | pass | 0.5 LSB (at most 0.75) at tt sample 1; 5 values from 0 to 0.5 |  |
-| spec | boot_gate_stress | fail | 1.08164 (at most 1) at ss_cold; 3 values from 1.055 to 1.0816, 3 outside | largest BOOT gate-to-terminal voltage is 1.064 VDDA at tt, 1.082 at ss_cold and 1.055 at ff_hot (boot bench, schematic), against 1.0; the boosted gate's edge overshoots through the Miller capacitance onto nodes that are held statically, and a structural change of BOOT is needed |
+| spec | supply_ripple_margin_mismatch | pass | 0.25 LSB (at most 0.75) at tt sample 1; 5 values from 0 to 0.25 |  |
+| spec | comparator_noise | pass | 255.739 uV (at most 500) at ff_hot; 3 values from 197.22 to 255.74 |  |
+| spec | comparator_threshold | pass | 0.153846 uV (at least -312, at most 312) at tt; 3 values from 0.15385 to 0.15385 |  |
+| spec | boot_gate_stress | fail | 1.02513 (at most 1) at ss_cold; 3 values from 1.0172 to 1.0251, 3 outside | largest BOOT gate-to-terminal voltage is 1.017 VDDA at tt, 1.025 at ss_cold and 1.018 at ff_hot (boot bench, schematic) against 1.0, after three recorded designs (1.064/1.082/1.055, 1.037/1.047/1.035, 1.017/1.025/1.018; design notes, Gate stress of the sampling switch): the boosted path stays within 1.018 VDDA, and the remainder is the Miller overshoot of CMOS outputs at their input edges, which is never zero, so the row is out of reach as written |
+| spec | top_plate_power_down | pass | 5.79 mV (at most 50) at ss_cold; 3 values from 0 to 5.79 |  |
 | spec | wakeup_settled | pass | 0 LSB (at most 2) at tt; 3 values from 0 to 0 |  |
-| spec | wakeup_input | pass | 3.4 LSB (at most 20) at ff_hot; 3 values from 2.4 to 3.4 |  |
+| spec | wakeup_input | pass | 2.4 LSB (at most 20) at tt; 3 values from 1.4 to 2.4 |  |
 | rebuilt |  | n/a | no [[rebuilt]] view is listed |  |
 | goals |  | n/a | no [[goal]] has a bound |  |
 | faults | logic_dac_direction | pass | caught by spec:logic_bench: 1394555 (at most 0) at tt |  |
+| faults | coarse_transient_step | pass | caught by spec:wrong_decisions: 8 (at most 0) at ss_cold; 3 values from 0 to 8, 2 outside |  |
 | faults | comp_outputs_swapped | pass | caught by spec:function_tt: 1023 LSB (at most 1) at tt |  |
-| faults | coarse_transient_step | pass | caught by spec:wrong_decisions: 8 (at most 0) at ss_cold; 3 values from 0 to 8, 1 outside |  |
 | faults | dout_low_bits_swapped | pass | caught by spec:function_ramp: 4 (at most 0) at tt |  |
 
 Each row's figure at each corner or sample, as its bench printed it in the same run (schematic):
@@ -114,31 +117,31 @@ Each row's figure at each corner or sample, as its bench printed it in the same 
 |---|---|---|---|
 | function_tt | max 1.0 | tt | 0.4 |
 | function | max 1.0 | tt | 0.4 |
-| function | max 1.0 | ss_cold | 0.4 |
-| function | max 1.0 | ff_hot | 0.428571 |
+| function | max 1.0 | ss_cold | 0.428571 |
+| function | max 1.0 | ff_hot | 0.4 |
 | function_mismatch | max 1.0 | tt_sample_1 | 0.4 |
 | function_mismatch | max 1.0 | tt_sample_2 | 0.25 |
 | function_mismatch | max 1.0 | tt_sample_3 | 0.25 |
-| function_mismatch | max 1.0 | tt_sample_4 | 0.5 |
-| function_mismatch | max 1.0 | tt_sample_5 | 0.428571 |
-| decision_time | max 200 | tt | 86.07 |
-| decision_time | max 200 | ss_cold | 139.36 |
-| decision_time | max 200 | ff_hot | 58.47 |
+| function_mismatch | max 1.0 | tt_sample_4 | 0.4 |
+| function_mismatch | max 1.0 | tt_sample_5 | 0.4 |
+| decision_time | max 200 | tt | 82.42 |
+| decision_time | max 200 | ss_cold | 123.82 |
+| decision_time | max 200 | ff_hot | 58.48 |
 | sndr | min 57 | | no run of its bench (model) |
 | sndr_stretch | min 59 (stretch) | | no run of its bench (model) |
 | inl | max 1.0 | | no run of its bench (model) |
 | supply_ripple | max 1.0 | tt | 0.000 |
 | supply_ripple | max 1.0 | ss_cold | 0.000 |
 | supply_ripple | max 1.0 | ff_hot | 0.000 |
-| supply_ripple_mismatch | max 1.0 | tt_sample_1 | 0.500 |
-| supply_ripple_mismatch | max 1.0 | tt_sample_2 | 0.000 |
-| supply_ripple_mismatch | max 1.0 | tt_sample_3 | 0.250 |
-| supply_ripple_mismatch | max 1.0 | tt_sample_4 | 0.250 |
+| supply_ripple_mismatch | max 1.0 | tt_sample_1 | 0.250 |
+| supply_ripple_mismatch | max 1.0 | tt_sample_2 | 0.250 |
+| supply_ripple_mismatch | max 1.0 | tt_sample_3 | 0.000 |
+| supply_ripple_mismatch | max 1.0 | tt_sample_4 | 0.000 |
 | supply_ripple_mismatch | max 1.0 | tt_sample_5 | 0.000 |
-| power | max 160 | tt | 51.8738 |
-| powerdown_current | max 2.0 | tt | 0.0275711 |
-| powerdown_current | max 2.0 | ss_cold | 0.0242572 |
-| powerdown_current | max 2.0 | ff_hot | 1.42216 |
+| power | max 160 | tt | 55.2017 |
+| powerdown_current | max 2.0 | tt | 0.0240656 |
+| powerdown_current | max 2.0 | ss_cold | 0.0234238 |
+| powerdown_current | max 2.0 | ff_hot | 1.15766 |
 | wakeup | max 5.0 | tt | 0.500 |
 | wakeup | max 5.0 | ss_cold | 0.500 |
 | wakeup | max 5.0 | ff_hot | 0.500 |
@@ -157,48 +160,57 @@ Each row's figure at each corner or sample, as its bench printed it in the same 
 | flow_routing | max 0 | | no run of its bench (flow) |
 | flow_setup | min 0 | | no run of its bench (flow) |
 | flow_hold | min 0 | | no run of its bench (flow) |
-| logic_power |  (stretch) | tt | 46.5414 |
-| settling | max 0.25 | tt | 0.0038 |
-| settling | max 0.25 | ss_cold | 0.0106 |
-| settling | max 0.25 | ff_hot | 0.0031 |
-| settling_mismatch | max 0.25 | tt_sample_1 | 0.0039 |
-| settling_mismatch | max 0.25 | tt_sample_2 | 0.0041 |
-| settling_mismatch | max 0.25 | tt_sample_3 | 0.0033 |
-| settling_mismatch | max 0.25 | tt_sample_4 | 0.0049 |
-| settling_mismatch | max 0.25 | tt_sample_5 | 0.0035 |
-| settling_fast_delay | max 0.25 | ff_hot_dly0_0 | 0.0052 |
-| settling_fast_delay_low_supply | max 0.25 | ff_hot_dly0_0_vdd_1.62_vddd_1.62 | 0.0276 |
-| function_dly00 | max 1.0 | ff_hot_dly0_0 | 0.428571 |
+| logic_power |  (stretch) | tt | 51.4504 |
+| settling | max 0.25 | tt | 0.0013 |
+| settling | max 0.25 | ss_cold | 0.0080 |
+| settling | max 0.25 | ff_hot | 0.0009 |
+| settling_mismatch | max 0.25 | tt_sample_1 | 0.0013 |
+| settling_mismatch | max 0.25 | tt_sample_2 | 0.0015 |
+| settling_mismatch | max 0.25 | tt_sample_3 | 0.0029 |
+| settling_mismatch | max 0.25 | tt_sample_4 | 0.0014 |
+| settling_mismatch | max 0.25 | tt_sample_5 | 0.0012 |
+| settling_fast_delay | max 0.25 | ff_hot_dly0_0 | 0.0020 |
+| settling_fast_delay_low_supply | max 0.25 | ff_hot_dly0_0_vdd_1.62_vddd_1.62 | 0.0213 |
+| function_dly00 | max 1.0 | ff_hot_dly0_0 | 0.4 |
 | wrong_decisions | max 0 | tt | 0 |
 | wrong_decisions | max 0 | ss_cold | 0 |
 | wrong_decisions | max 0 | ff_hot | 0 |
 | logic_views_agree | max 0 | tt | 0 |
 | logic_views_agree | max 0 | ss_cold | 0 |
 | logic_views_agree | max 0 | ff_hot | 0 |
-| logic_views_delay | max 1.2 | tt | 1.4438 |
-| logic_views_delay | max 1.2 | ss_cold | 1.6624 |
-| logic_views_delay | max 1.2 | ff_hot | 1.3090 |
-| decision_capture | min 0.1 | tt | 0.4902 |
-| decision_capture | min 0.1 | ss_cold | 0.7582 |
-| decision_capture | min 0.1 | ff_hot | 0.3671 |
+| logic_views_delay | max 1.2 | tt | 1.3992 |
+| logic_views_delay | max 1.2 | ss_cold | 1.7250 |
+| logic_views_delay | max 1.2 | ff_hot | 1.3367 |
+| decision_capture | min 0.1 | tt | 0.4913 |
+| decision_capture | min 0.1 | ss_cold | 0.7420 |
+| decision_capture | min 0.1 | ff_hot | 0.3666 |
 | function_ramp | max 0 | tt | 0 |
 | supply_ripple_margin | max 0.75 | tt | 0.000 |
 | supply_ripple_margin | max 0.75 | ss_cold | 0.000 |
 | supply_ripple_margin | max 0.75 | ff_hot | 0.000 |
-| supply_ripple_margin_mismatch | max 0.75 | tt_sample_1 | 0.500 |
-| supply_ripple_margin_mismatch | max 0.75 | tt_sample_2 | 0.000 |
-| supply_ripple_margin_mismatch | max 0.75 | tt_sample_3 | 0.250 |
-| supply_ripple_margin_mismatch | max 0.75 | tt_sample_4 | 0.250 |
+| supply_ripple_margin_mismatch | max 0.75 | tt_sample_1 | 0.250 |
+| supply_ripple_margin_mismatch | max 0.75 | tt_sample_2 | 0.250 |
+| supply_ripple_margin_mismatch | max 0.75 | tt_sample_3 | 0.000 |
+| supply_ripple_margin_mismatch | max 0.75 | tt_sample_4 | 0.000 |
 | supply_ripple_margin_mismatch | max 0.75 | tt_sample_5 | 0.000 |
-| boot_gate_stress | max 1.0 | tt | 1.06407 |
-| boot_gate_stress | max 1.0 | ss_cold | 1.08164 |
-| boot_gate_stress | max 1.0 | ff_hot | 1.05495 |
+| comparator_noise | max 500 | tt | 221.168 |
+| comparator_noise | max 500 | ss_cold | 197.223 |
+| comparator_noise | max 500 | ff_hot | 255.739 |
+| comparator_threshold | min -312 max 312 | tt | 0.153846 |
+| comparator_threshold | min -312 max 312 | ss_cold | 0.153846 |
+| comparator_threshold | min -312 max 312 | ff_hot | 0.153846 |
+| boot_gate_stress | max 1.0 | tt | 1.01716 |
+| boot_gate_stress | max 1.0 | ss_cold | 1.02513 |
+| boot_gate_stress | max 1.0 | ff_hot | 1.01772 |
+| top_plate_power_down | max 50 | tt | 0.00 |
+| top_plate_power_down | max 50 | ss_cold | 5.79 |
+| top_plate_power_down | max 50 | ff_hot | 0.00 |
 | wakeup_settled | max 2 | tt | 0 |
 | wakeup_settled | max 2 | ss_cold | 0 |
 | wakeup_settled | max 2 | ff_hot | 0 |
 | wakeup_input | max 20 | tt | 2.4 |
-| wakeup_input | max 20 | ss_cold | 2.4 |
-| wakeup_input | max 20 | ff_hot | 3.4 |
+| wakeup_input | max 20 | ss_cold | 1.4 |
+| wakeup_input | max 20 | ff_hot | 2.4 |
 
 <!-- end of results -->
 
