@@ -386,6 +386,17 @@ threshold to 463 µV at tt, about 0.3 LSB, so their wiring must match in the lay
 deck now loads each output with 5 fF, the logic's one buffer input and its wire, and read
 0.15 µV at tt in a single-bench run with that load.
 
+Top-plate tie of standard threshold
+-----------------------------------
+
+The first tie of the top plate to VCMB in power-down was one standard-threshold nfet with
+PD on its gate. With its source near 0.9 V its gate drive was only about 0.72 V at ss_cold
+after body effect, and a plate starting from ground reached only 0.833 V after 3 µs
+(a deck of the boot cell alone, schematic, not a signoff bench). The tie is now an lvt
+transmission gate (0.42/0.5 µm nfet on PD, 0.42/0.35 µm pfet on PD's inverse), which
+brought a 5 pF plate from 0 V to within 1 mV of VCMB in 1.15 µs at ss_cold, 1.28 µs at tt
+and 0.29 µs at ff_hot, and leaks 2 to 4 pA from the top plate when off.
+
 Array state at the start of a deck
 ----------------------------------
 

@@ -266,10 +266,11 @@ A finding whose test comes with a part that is not built yet says so and stands 
        forced at the CLK edge with no tenth RDY, so decision_time got no figure from a
        correct design.
      - fails a correct design
-     - decide starts with PD low from the operating point, which the top-plate tie makes the
-       array's state after a long power-down. The release of PD is left to wake.
-     - Row decision_time. decide starts with PD low from the operating point and counts its
-       first conversion.
+     - decide starts with PD low from the operating point, with every plate of both arrays
+       set to 0.9 V there, the state that a long power-down with the top-plate tie leaves.
+       The release of PD is left to wake.
+     - Row decision_time (123.8 ns at ss_cold in the CI run of commit 1da05bd). decide starts
+       with PD low from the operating point and counts its first conversion.
    * - R29
      - A nominal comparator still has a systematic threshold from unequal output loads, and
        a single extra cell input on one output gives several LSB, so counting wrong
