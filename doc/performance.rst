@@ -292,6 +292,11 @@ on this machine's eight cores; the wall and CPU times are those of bash's ``time
      - 28.5 min
      - 193 min
      - SIGNOFF OPEN; .ci/run exited 0, the machine otherwise idle; spec 1,390 s, faults 312 s
+   * - 94c25ef
+     - as 1da05bd; only the documents and the pending list differ
+     - 28.8 min
+     - 193 min
+     - SIGNOFF OPEN; .ci/run exited 0, the machine otherwise idle; spec 1,406 s, faults 312 s
 
 The run of fe2f372 was made as::
 

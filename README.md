@@ -58,7 +58,7 @@ judged there alone.
 
 <!-- results: written by doc/results_table.py from a sign-off run; do not edit by hand -->
 
-Verdict: `SIGNOFF OPEN` (CI run of commit 1da05bd on a clean clone with .ci/run and an empty HOME, 29 min; figures from the schematic).
+Verdict: `SIGNOFF OPEN` (CI run of commit 94c25ef on a clean clone with .ci/run and an empty HOME, 29 min; figures from the schematic).
 
 | check | item | status | as signoff printed it | pending reason |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ Verdict: `SIGNOFF OPEN` (CI run of commit 1da05bd on a clean clone with .ci/run 
 | spec | function_dly00 | pass | 0.4 LSB (at most 1) at ff_hot dly0=0 |  |
 | spec | wrong_decisions | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |  |
 | spec | logic_views_agree | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |  |
-| spec | logic_views_delay | fail | 1.725 (at most 1.2) at ss_cold; 3 values from 1.3367 to 1.725, 3 outside | decide's delay_ratio reads 1.54 at tt, 1.73 at ss_cold and 1.35 at ff_hot against 1.2 (schematic, single-bench runs of commits 0296ac3 and 7d211b0; 1.44, 1.66 and 1.31 before STB was buffered): the co-simulated view takes its delays from the Liberty, characterised with layout parasitics, and the gates run the kit's cell SPICE without them, so STB to the 256 pair takes 0.99 to 1.35 ns against 0.68 to 0.99 ns at tt (design notes, Co-simulated delays against the kit's cell netlists); one attempt recorded |
+| spec | logic_views_delay | fail | 1.725 (at most 1.2) at ss_cold; 3 values from 1.3367 to 1.725, 3 outside | decide's delay_ratio reads 1.40 at tt, 1.73 at ss_cold and 1.34 at ff_hot against 1.2 (schematic, CI run of commit 1da05bd; 1.44, 1.66 and 1.31 before STB was buffered, CI run of a541985): the co-simulated view takes its delays from the Liberty, characterised with layout parasitics, and the gates run the kit's cell SPICE without them, so STB to the 256 pair took 0.99 to 1.35 ns against 0.68 to 0.99 ns at tt in a single-bench run of 0296ac3 (design notes, Co-simulated delays against the kit's cell netlists); one attempt recorded |
 | spec | decision_capture | pass | 0.3666 ns (at least 0.1) at ff_hot; 3 values from 0.3666 to 0.742 |  |
 | spec | function_ramp | pass | 0 (at most 0) at tt |  |
 | spec | supply_ripple_margin | pass | 0 LSB (at most 0.75) at tt; 3 values from 0 to 0 |  |
