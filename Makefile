@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LEAF_SCH := $(wildcard cells/*.sch)
 LEAF_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(LEAF_SCH)) build/cells/umasar_cdac.spice
 
-.PHONY: all cells convert test setup pytest signoff clean ripple-sweep decide-dly11
+.PHONY: all cells convert test setup pytest signoff clean ripple-sweep decide-dly11 crossings dly00-corners
 all: cells rtl cosim
 
 cells: $(LEAF_SPICE)
@@ -69,3 +69,33 @@ decide-dly11: all
 	@echo "commit $(COMMIT), decide at ss_cold, DLY = 11" | tee -a doc/records/decide_dly11_ss_cold.txt
 	signoff sim signoff/umasar.toml decide --corner ss_cold --samples 0 --at dly1=1 --at dly0=1 \
 	  --out build/sweep/decide_dly11 2>&1 | grep -E 't10_ns|code_diff|decide:' | tee -a doc/records/decide_dly11_ss_cold.txt
+
+# the crossings of the supply, temperature and passive ranges (sweeps/crossings.toml): each
+# block's shortest bench, then convert at DLY = 01 and 00; make -j5 crossings runs them side
+# by side, each into its own record
+CROSSING_BENCHES := bias_start vcm_loop delay_check comp_check comp_noise boot
+crossings: $(addprefix crossing-,$(CROSSING_CORNERS))
+
+crossing-%: all build/%/umasar_sar.sp
+	@mkdir -p doc/records
+	@echo "commit $(COMMIT), crossing $*" | tee -a doc/records/crossing_$*.txt
+	@set -o pipefail; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 \
+	  --out build/sweep/crossing_$* 2>&1 | grep -E ' $*: |^row |SIGNOFF|rror' | tee -a doc/records/crossing_$*.txt \
+	  || echo "blocks at $* did not finish" | tee -a doc/records/crossing_$*.txt
+	@set -o pipefail; signoff sim sweeps/crossings.toml convert --corner $* --samples 0 --at dly0=1,0 \
+	  --out build/sweep/crossing_$*_convert 2>&1 | grep -E ' $*|^row |SIGNOFF|rror' | tee -a doc/records/crossing_$*.txt \
+	  || echo "convert at $* did not finish" | tee -a doc/records/crossing_$*.txt
+
+# convert at DLY = 00 at each corner of the sign-off, at its own supply
+SUPPLY_tt := 1.8
+SUPPLY_ss_cold := 1.62
+SUPPLY_ff_hot := 1.98
+dly00-corners: $(addprefix dly00-,$(COSIM_CORNERS))
+
+dly00-%: all
+	@mkdir -p doc/records
+	@echo "commit $(COMMIT), convert at DLY = 00, $*" | tee -a doc/records/dly00_$*.txt
+	@set -o pipefail; signoff sim signoff/umasar.toml convert --corner $* --samples 0 --at dly0=0 \
+	  --at vdd=$(SUPPLY_$*) --at vddd=$(SUPPLY_$*) --out build/sweep/dly00_$* 2>&1 \
+	  | grep -E ' $*|^row |SIGNOFF|rror' | tee -a doc/records/dly00_$*.txt \
+	  || echo "convert at $* did not finish" | tee -a doc/records/dly00_$*.txt

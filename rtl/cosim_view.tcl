@@ -3,9 +3,12 @@
 # with LIBERTY, NETLIST (the synthesised Verilog), VVP (the Icarus model of the RTL),
 # CORNER and OUT set. The delays and edges of each output come from the kit's Liberty
 # through the synthesised netlist, so the view follows the gates it stands in for.
+# With TABLE set, only the delays and edges are written there. With LOW_TABLE and LOW_BELOW
+# set, a run whose vddd is below LOW_BELOW takes them from that table, made from the
+# Liberty nearest the low end of the supply range.
 
 set liberty $::env(LIBERTY)
-set out $::env(OUT)
+set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : ""}]
 set vvp [file normalize $::env(VVP)]
 set corner $::env(CORNER)
 
@@ -99,9 +102,65 @@ proc net_load {name} {
     return $total
 }
 
+# delays and edges of every output, in ns
+# the Liberty's delay ends where the output crosses half the supply, half way along the
+# bridge's ramp, so the ramp's first half is taken off the buffer's delay
+set timing [dict create]
+foreach name $outputs {
+    set port [port_of $name]
+    set rise_slew [expr {[get_property $port slew_max_rise] / 0.6}]
+    set fall_slew [expr {[get_property $port slew_max_fall] / 0.6}]
+    set rise [expr {max([edge_delay $name rise] - $rise_slew / 2, 0.001)}]
+    set fall [expr {max([edge_delay $name fall] - $fall_slew / 2, 0.001)}]
+    dict set timing $name [list $rise $fall $rise_slew $fall_slew]
+}
+
+if {[info exists ::env(TABLE)]} {
+    set file [open $::env(TABLE).part w]
+    puts $file "# $corner from [file tail $liberty]: output, rise and fall delay, rise and fall ramp (ns)"
+    dict for {name values} $timing { puts $file "$name [join [lmap value $values {format %.4g $value}]]" }
+    close $file
+    file rename -force $::env(TABLE).part $::env(TABLE)
+    exit 0
+}
+
+set low_timing {}
+if {[info exists ::env(LOW_TABLE)] && $::env(LOW_TABLE) ne ""} {
+    set low_below $::env(LOW_BELOW)
+    set low_timing [dict create]
+    set file [open $::env(LOW_TABLE)]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^# \S+ from (\S+):} $line -> low_source]} { continue }
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        dict set low_timing [lindex $line 0] [lrange $line 1 4]
+    }
+    close $file
+    if {[dict size $low_timing] != [llength $outputs] || ![info exists low_source]} {
+        puts stderr "low-supply table $::env(LOW_TABLE) is not complete"
+        exit 1
+    }
+}
+
+# a value in ns, or a choice on the run's supply where a low-supply table is given
+proc timing_value {name index} {
+    global timing low_timing low_below
+    set value [lindex [dict get $timing $name] $index]
+    if {$low_timing eq {}} { return [format %.4gn $value] }
+    if {![dict exists $low_timing $name]} {
+        puts stderr "low-supply table lacks $name"
+        exit 1
+    }
+    set low [lindex [dict get $low_timing $name] $index]
+    return [format "{vddd < %s ? %.4ge-9 : %.4ge-9}" $low_below $low $value]
+}
+
 set file [open $out.part w]
 puts $file "* umasar_sar co-simulated at $corner: the RTL in Icarus through d_cosim"
-puts $file "* written by rtl/cosim_view.tcl from [file tail $liberty]; not edited by hand"
+if {$low_timing eq {}} {
+    puts $file "* written by rtl/cosim_view.tcl from [file tail $liberty]; not edited by hand"
+} else {
+    puts $file "* written by rtl/cosim_view.tcl from [file tail $liberty], and below vddd = $low_below from $low_source; not edited by hand"
+}
 puts $file ".subckt umasar_sar [join $inputs] [join $outputs] VDDD VSSD"
 
 puts $file "* input loads from the Liberty"
@@ -117,21 +176,15 @@ set cosim_out [lmap name $outputs {string tolower r_$name}]
 puts $file "alogic \[[join [lmap name $inputs {string tolower d_$name}]]\] \[[join $cosim_out]\] sar_logic"
 puts $file ".model sar_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-12"
 
-# the Liberty's delay ends where the output crosses half the supply, half way along the
-# bridge's ramp, so the ramp's first half is taken off the buffer's delay
 puts $file "* delays and edges from the Liberty, 0 to 100 % ramps for its 20 to 80 % slews"
 foreach name $outputs {
     set lower [string tolower $name]
-    set port [port_of $name]
-    set rise_slew [expr {[get_property $port slew_max_rise] / 0.6}]
-    set fall_slew [expr {[get_property $port slew_max_fall] / 0.6}]
-    set rise [expr {max([edge_delay $name rise] - $rise_slew / 2, 0.001)}]
-    set fall [expr {max([edge_delay $name fall] - $fall_slew / 2, 0.001)}]
     puts $file [format "adly_%s r_%s d_%s dly_%s" $lower $lower $lower $lower]
-    puts $file [format ".model dly_%s d_buffer(rise_delay=%.4gn fall_delay=%.4gn)" $lower $rise $fall]
+    puts $file [format ".model dly_%s d_buffer(rise_delay=%s fall_delay=%s)" $lower \
+        [timing_value $name 0] [timing_value $name 1]]
     puts $file [format "aout_%s \[d_%s\] \[%s\] out_%s" $lower $lower $name $lower]
-    puts $file [format ".model out_%s dac_bridge(out_low=0 out_high={vddd} t_rise=%.4gn t_fall=%.4gn)" \
-        $lower $rise_slew $fall_slew]
+    puts $file [format ".model out_%s dac_bridge(out_low=0 out_high={vddd} t_rise=%s t_fall=%s)" \
+        $lower [timing_value $name 2] [timing_value $name 3]]
 }
 puts $file ".ends umasar_sar"
 close $file
