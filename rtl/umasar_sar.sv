@@ -69,8 +69,9 @@ module umasar_sar (
 
     // decision register
     // one bit is kept twice so that a switch gate never sees one input rise
-    // while another falls: within a conversion high and low only rise and M
-    // only falls, so no T or B output can glitch when its pair moves
+    // while another falls: within a conversion high and low only rise, M only
+    // falls and only one of high and low rises for a bit, so no T or B output
+    // can glitch when its pair moves
     always_ff @(posedge strobe or negedge clear_n)
         if (!clear_n) begin
             high <= '0;
@@ -82,25 +83,28 @@ module umasar_sar (
 
     // bottom-plate switches
     // break-before-make: every T or B gate takes its own side's M net as an input, so T and
-    // B can rise only once M has fallen, whatever the gate delays. Both sides take M through
-    // one buffer from the sequencer flop and their own gates, kept as kit cells so that
-    // synthesis can neither merge the sides nor give one side a stage more.
+    // B can rise only once M has fallen, whatever the gate delays. Every T or B gate also
+    // takes the opposite decision, because the register has no defined state at power-up
+    // while PD is low and a bit with both halves set must not turn on both references of
+    // one plate. Both sides take M through one buffer from the sequencer flop and their own
+    // gates, kept as kit cells so that synthesis can neither merge the sides nor give one
+    // side a stage more.
 `ifdef SYNTHESIS
     for (genvar p = 0; p < 9; p++) begin : sides
         sky130_fd_sc_hd__buf_1 p_middle (.A(waiting[p+1]), .X(SWP_M[p]));
         sky130_fd_sc_hd__buf_1 n_middle (.A(waiting[p+1]), .X(SWN_M[p]));
-        sky130_fd_sc_hd__nor2b_1 p_top (.A(SWP_M[p]), .B_N(low[p+1]), .Y(SWP_T[p]));
-        sky130_fd_sc_hd__nor2b_1 p_bottom (.A(SWP_M[p]), .B_N(high[p+1]), .Y(SWP_B[p]));
-        sky130_fd_sc_hd__nor2b_1 n_top (.A(SWN_M[p]), .B_N(high[p+1]), .Y(SWN_T[p]));
-        sky130_fd_sc_hd__nor2b_1 n_bottom (.A(SWN_M[p]), .B_N(low[p+1]), .Y(SWN_B[p]));
+        sky130_fd_sc_hd__nor3b_1 p_top (.A(SWP_M[p]), .B(high[p+1]), .C_N(low[p+1]), .Y(SWP_T[p]));
+        sky130_fd_sc_hd__nor3b_1 p_bottom (.A(SWP_M[p]), .B(low[p+1]), .C_N(high[p+1]), .Y(SWP_B[p]));
+        sky130_fd_sc_hd__nor3b_1 n_top (.A(SWN_M[p]), .B(low[p+1]), .C_N(high[p+1]), .Y(SWN_T[p]));
+        sky130_fd_sc_hd__nor3b_1 n_bottom (.A(SWN_M[p]), .B(high[p+1]), .C_N(low[p+1]), .Y(SWN_B[p]));
     end
 `else
     assign SWP_M = waiting[9:1];
-    assign SWP_B = ~SWP_M & high[9:1];
-    assign SWP_T = ~SWP_M & low;
+    assign SWP_B = ~SWP_M & high[9:1] & ~low;
+    assign SWP_T = ~SWP_M & low & ~high[9:1];
     assign SWN_M = waiting[9:1];
-    assign SWN_T = ~SWN_M & high[9:1];
-    assign SWN_B = ~SWN_M & low;
+    assign SWN_T = ~SWN_M & high[9:1] & ~low;
+    assign SWN_B = ~SWN_M & low & ~high[9:1];
 `endif
 
     // comparator clock

@@ -79,6 +79,7 @@ def main():
         middle_p, middle_n = middles
 
         # every T and B gate has its own side's M as an input, and M high holds it low
+        decisions = {}
         for side, middle in (("P", middle_p), ("N", middle_n)):
             for switch in ("T", "B"):
                 port = f"SW{side}_{switch}"
@@ -99,6 +100,37 @@ def main():
                     if evaluate(outputs[pin], values):
                         fail(f"{port}[{pair}] can be high while SW{side}_M[{pair}] is high")
                         break
+
+                # besides M, exactly its own decision and the opposite one, both straight
+                # from flip-flops: high only for its own decision alone, so a register with
+                # both decisions set turns on neither reference
+                if len(others) != 2 or inputs[others[0]] == inputs[others[1]]:
+                    fail(f"{port}[{pair}] does not take two decisions besides SW{side}_M[{pair}]")
+                    continue
+                if any(inputs[p] not in drivers or not cells[module["cells"][drivers[inputs[p]][0]]["type"]][0]
+                       for p in others):
+                    fail(f"{port}[{pair}]'s decisions are not flip-flop outputs")
+                    continue
+                highs = []
+                for levels in itertools.product((False, True), repeat=2):
+                    values = dict(zip(others, levels))
+                    values.update({p: False for p in gated})
+                    if evaluate(outputs[pin], values):
+                        highs.append(levels)
+                if len(highs) != 1 or sum(highs[0]) != 1:
+                    fail(f"{port}[{pair}] is not high for exactly its own decision without the opposite one")
+                    continue
+                own = others[highs[0].index(True)]
+                opposite = others[highs[0].index(False)]
+                decisions[side, switch] = (inputs[own], inputs[opposite])
+
+        # T and B of a side take the same two decisions swapped, and the sides move apart
+        if len(decisions) == 4:
+            for side in ("P", "N"):
+                if decisions[side, "T"] != decisions[side, "B"][::-1]:
+                    fail(f"SW{side}_T[{pair}] and SW{side}_B[{pair}] do not take opposite decisions")
+            if decisions["P", "T"] != decisions["N", "B"] or decisions["P", "B"] != decisions["N", "T"]:
+                fail(f"SWP[{pair}] and SWN[{pair}] do not move to opposite references on one decision")
 
     print(f"netlist check: {gates} gates checked, {failures} failures")
 
