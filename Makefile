@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LEAF_SCH := $(wildcard cells/*.sch)
 LEAF_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(LEAF_SCH)) build/cells/umasar_cdac.spice
 
-.PHONY: all cells convert test setup pytest signoff clean ripple-sweep decide-dly11 crossings dly00-corners
+.PHONY: all cells convert test setup pytest signoff clean ripple-sweep decide-dly11 crossings dly00-corners ripple-gates
 all: cells rtl cosim
 
 cells: $(LEAF_SPICE)
@@ -55,20 +55,23 @@ clean:
 # sweeps outside CI; each appends its printed figures to a record under doc/records, with
 # the commit it ran on
 RIPPLE_PHASES := 0 12.5 25 37.5 50 62.5 75 87.5
+space := $(subst ,, )
+comma := ,
 COMMIT = $(shell git rev-parse --short HEAD)
 ripple-sweep: all
 	@mkdir -p doc/records
-	@for phase in $(RIPPLE_PHASES); do \
-	  echo "commit $(COMMIT), phase $$phase ns" | tee -a doc/records/ripple_phase_tt.txt; \
-	  signoff sim signoff/umasar.toml ripple --corner tt --samples 0 --at ripple_phase=$$phase \
-	    --out build/sweep/ripple_$$phase 2>&1 | grep -E 'shift_lsb|residue_mv|ripple:' | tee -a doc/records/ripple_phase_tt.txt; \
-	done
+	@echo "commit $(COMMIT), ripple at tt, phases $(RIPPLE_PHASES) ns" | tee -a doc/records/ripple_phase_tt.txt
+	@set -o pipefail; signoff sim signoff/umasar.toml ripple --corner tt --samples 0 -j 4 \
+	  --at ripple_phase=$(subst $(space),$(comma),$(RIPPLE_PHASES)) --out build/sweep/ripple_phase 2>&1 \
+	  | grep -E ' tt|^row |SIGNOFF|rror' | tee -a doc/records/ripple_phase_tt.txt \
+	  || echo "the ripple sweep did not finish" | tee -a doc/records/ripple_phase_tt.txt
 
 decide-dly11: all
 	@mkdir -p doc/records
 	@echo "commit $(COMMIT), decide at ss_cold, DLY = 11" | tee -a doc/records/decide_dly11_ss_cold.txt
-	signoff sim signoff/umasar.toml decide --corner ss_cold --samples 0 --at dly1=1 --at dly0=1 \
-	  --out build/sweep/decide_dly11 2>&1 | grep -E 't10_ns|code_diff|decide:' | tee -a doc/records/decide_dly11_ss_cold.txt
+	@set -o pipefail; signoff sim signoff/umasar.toml decide --corner ss_cold --samples 0 --at dly1=1 --at dly0=1 \
+	  --out build/sweep/decide_dly11 2>&1 | grep -E ' ss_cold|^row |SIGNOFF|rror' | tee -a doc/records/decide_dly11_ss_cold.txt \
+	  || echo "decide at DLY = 11 did not finish" | tee -a doc/records/decide_dly11_ss_cold.txt
 
 # the crossings of the supply, temperature and passive ranges (sweeps/crossings.toml): each
 # block's shortest bench, then convert at DLY = 01 and 00; make -j5 crossings runs them side
@@ -99,3 +102,11 @@ dly00-%: all
 	  --at vdd=$(SUPPLY_$*) --at vddd=$(SUPPLY_$*) --out build/sweep/dly00_$* 2>&1 \
 	  | grep -E ' $*|^row |SIGNOFF|rror' | tee -a doc/records/dly00_$*.txt \
 	  || echo "convert at $* did not finish" | tee -a doc/records/dly00_$*.txt
+
+# the ripple at phase 0 with the logic as gates, from its own configuration outside signoff/
+ripple-gates: all
+	@mkdir -p doc/records
+	@echo "commit $(COMMIT), ripple on the gates at tt, phase 0 ns" | tee -a doc/records/ripple_gates_tt.txt
+	@set -o pipefail; signoff sim sweeps/gates.toml ripple_gates --corner tt --samples 0 --at ripple_phase=0 \
+	  --out build/sweep/ripple_gates 2>&1 | grep -E ' tt|^row |SIGNOFF|rror' | tee -a doc/records/ripple_gates_tt.txt \
+	  || echo "the ripple on the gates did not finish" | tee -a doc/records/ripple_gates_tt.txt
