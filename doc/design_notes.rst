@@ -229,11 +229,16 @@ every corner (rows logic_views_agree and logic_views_delay).
      - ff_100C_1v95
      - 100 C, 1.95 V
 
-The rows at 1.62 V on the fast corner (settling_fast_delay_low_supply) use the ff_hot view,
-whose delays are those of 1.95 V. The logic's latency from STB to the switch drivers is
-therefore shorter there than in the gates, and that row's settling window is optimistic by
-the difference. The switch drivers and the delay cell are transistors in both views, so
-the rest of the window follows the supply.
+The rows at 1.62 V on the fast corner (settling_fast_delay_low_supply) first used the
+ff_hot view with the delays of 1.95 V, so the logic's latency from STB to the switch drivers
+was shorter there than in the gates, and that row's settling window was optimistic by the
+difference. The ff_hot view now takes each delay and edge from ff_100C_1v65 wherever the
+deck's VDDD is below 1.8 V, as a conditional in every model line, and its build fails if
+the two Libertys do not time the same set of outputs. STB to SWP_T8 then rises in 0.72 ns
+against 0.58 ns. In the CI run of commit 94c25ef settle_lsb read 0.0213 LSB on the 1.95 V
+delays, and a single-bench run of convert at ff_hot with DLY = 00 and 1.62 V on commit
+d6b291e (schematic) reads 0.0287 LSB with wrong_decisions 0 and err_lsb 0.4, against the
+row's 0.25 LSB.
 
 Co-simulated outputs late by half their edge
 --------------------------------------------
@@ -457,3 +462,16 @@ independent of load and holder width, and Cgd/(Cgd + C_load) · ΔV for fast one
 BOOT even PDB, whose input never moves, reached 1.8027 V at tt from its neighbours'
 edges. The row boot_gate_stress, at most 1.0 VDDA with no margin, is not met after these
 three designs and stays pending with its figures.
+
+Flip-flops over the first budget
+--------------------------------
+
+The first plan held the logic to 35 flip-flops, because every transistor of the logic then
+cost CPU in every whole-converter deck. The logic has 39 (token sequencer 10, decisions 19,
+DOUT 10). The decision register keeps each switched bit twice, as a high and a low half that
+only rise within a conversion, so that no switch gate sees one input rise while another
+falls and no T or B output can glitch as its pair moves. One bit a decision would save nine
+flip-flops but would decode T and B from a bit that changes on the same strobe edge as M.
+The long decks now co-simulate the logic from its RTL, and only decide and power run the
+gates, where the four extra flip-flops are 112 of the logic's 1,861 transistors (synthesis
+of commit d6b291e). The logic keeps 39.

@@ -20,7 +20,7 @@ in one of two views:
        (``rtl/cosim_view.tcl``, design notes, Liberty corners of the co-simulated logic)
      - convert, ramp, ripple, wake, sleep, and one of the two converters of decide
    * - gates
-     - the synthesised netlist on the kit's cell SPICE, 133 cells and 1,721 transistors
+     - the synthesised netlist on the kit's cell SPICE, 145 cells and 1,861 transistors
      - power, and the other converter of decide
 
 The logic's transistors took about 90 % of every Newton iteration of the first cut, whose
