@@ -74,18 +74,18 @@ decide-dly11: all
 	  || echo "decide at DLY = 11 did not finish" | tee -a doc/records/decide_dly11_ss_cold.txt
 
 # the crossings of the supply, temperature and passive ranges (sweeps/crossings.toml): each
-# block's shortest bench, then convert at DLY = 01 and 00; make -j5 crossings runs them side
-# by side, each into its own record
+# block's shortest bench, then convert at DLY = 01 and 00, two runs at a time; make -j3
+# crossings runs three corners side by side, each into its own record
 CROSSING_BENCHES := bias_start vcm_loop delay_check comp_check comp_noise boot
 crossings: $(addprefix crossing-,$(CROSSING_CORNERS))
 
 crossing-%: all build/%/umasar_sar.sp
 	@mkdir -p doc/records
 	@echo "commit $(COMMIT), crossing $*" | tee -a doc/records/crossing_$*.txt
-	@set -o pipefail; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 \
+	@set -o pipefail; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 2 \
 	  --out build/sweep/crossing_$* 2>&1 | grep -E ' $*: |^row |SIGNOFF|rror' | tee -a doc/records/crossing_$*.txt \
 	  || echo "blocks at $* did not finish" | tee -a doc/records/crossing_$*.txt
-	@set -o pipefail; signoff sim sweeps/crossings.toml convert --corner $* --samples 0 --at dly0=1,0 \
+	@set -o pipefail; signoff sim sweeps/crossings.toml convert --corner $* --samples 0 -j 2 --at dly0=1,0 \
 	  --out build/sweep/crossing_$*_convert 2>&1 | grep -E ' $*|^row |SIGNOFF|rror' | tee -a doc/records/crossing_$*.txt \
 	  || echo "convert at $* did not finish" | tee -a doc/records/crossing_$*.txt
 
@@ -98,7 +98,7 @@ dly00-corners: $(addprefix dly00-,$(COSIM_CORNERS))
 dly00-%: all
 	@mkdir -p doc/records
 	@echo "commit $(COMMIT), convert at DLY = 00, $*" | tee -a doc/records/dly00_$*.txt
-	@set -o pipefail; signoff sim signoff/umasar.toml convert --corner $* --samples 0 --at dly0=0 \
+	@set -o pipefail; signoff sim signoff/umasar.toml convert --corner $* --samples 0 -j 1 --at dly0=0 \
 	  --at vdd=$(SUPPLY_$*) --at vddd=$(SUPPLY_$*) --out build/sweep/dly00_$* 2>&1 \
 	  | grep -E ' $*|^row |SIGNOFF|rror' | tee -a doc/records/dly00_$*.txt \
 	  || echo "convert at $* did not finish" | tee -a doc/records/dly00_$*.txt
