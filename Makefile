@@ -52,26 +52,27 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# sweeps outside CI; each appends its printed figures to a record under doc/records, with
-# the commit it ran on
+# sweeps outside CI; each appends its printed figures and signoff's exit status to a record
+# under doc/records, with the commit it ran on (status 1 when a row is missed)
 RIPPLE_PHASES := 0 12.5 25 37.5 50 62.5 75 87.5
 space := $(subst ,, )
 comma := ,
 COMMIT = $(shell git rev-parse --short HEAD)
+RECORD = 2>&1 | grep -E ' $(1)|^row |SIGNOFF|rror' | tee -a $(2); \
+	echo "signoff sim exit status $${PIPESTATUS[0]}" | tee -a $(2)
+
 ripple-sweep: all
 	@mkdir -p doc/records
 	@echo "commit $(COMMIT), ripple at tt, phases $(RIPPLE_PHASES) ns" | tee -a doc/records/ripple_phase_tt.txt
-	@set -o pipefail; signoff sim signoff/umasar.toml ripple --corner tt --samples 0 -j 4 \
-	  --at ripple_phase=$(subst $(space),$(comma),$(RIPPLE_PHASES)) --out build/sweep/ripple_phase 2>&1 \
-	  | grep -E ' tt|^row |SIGNOFF|rror' | tee -a doc/records/ripple_phase_tt.txt \
-	  || echo "the ripple sweep did not finish" | tee -a doc/records/ripple_phase_tt.txt
+	@signoff sim signoff/umasar.toml ripple --corner tt --samples 0 -j 4 \
+	  --at ripple_phase=$(subst $(space),$(comma),$(RIPPLE_PHASES)) --out build/sweep/ripple_phase \
+	  $(call RECORD,tt,doc/records/ripple_phase_tt.txt)
 
 decide-dly11: all
 	@mkdir -p doc/records
 	@echo "commit $(COMMIT), decide at ss_cold, DLY = 11" | tee -a doc/records/decide_dly11_ss_cold.txt
-	@set -o pipefail; signoff sim signoff/umasar.toml decide --corner ss_cold --samples 0 --at dly1=1 --at dly0=1 \
-	  --out build/sweep/decide_dly11 2>&1 | grep -E ' ss_cold|^row |SIGNOFF|rror' | tee -a doc/records/decide_dly11_ss_cold.txt \
-	  || echo "decide at DLY = 11 did not finish" | tee -a doc/records/decide_dly11_ss_cold.txt
+	@signoff sim signoff/umasar.toml decide --corner ss_cold --samples 0 --at dly1=1 --at dly0=1 \
+	  --out build/sweep/decide_dly11 $(call RECORD,ss_cold,doc/records/decide_dly11_ss_cold.txt)
 
 # the crossings of the supply, temperature and passive ranges (sweeps/crossings.toml): each
 # block's shortest bench, then convert at DLY = 01 and 00, two runs at a time; make -j3
@@ -82,12 +83,10 @@ crossings: $(addprefix crossing-,$(CROSSING_CORNERS))
 crossing-%: all build/%/umasar_sar.sp
 	@mkdir -p doc/records
 	@echo "commit $(COMMIT), crossing $*" | tee -a doc/records/crossing_$*.txt
-	@set -o pipefail; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 2 \
-	  --out build/sweep/crossing_$* 2>&1 | grep -E ' $*: |^row |SIGNOFF|rror' | tee -a doc/records/crossing_$*.txt \
-	  || echo "blocks at $* did not finish" | tee -a doc/records/crossing_$*.txt
-	@set -o pipefail; signoff sim sweeps/crossings.toml convert --corner $* --samples 0 -j 2 --at dly0=1,0 \
-	  --out build/sweep/crossing_$*_convert 2>&1 | grep -E ' $*|^row |SIGNOFF|rror' | tee -a doc/records/crossing_$*.txt \
-	  || echo "convert at $* did not finish" | tee -a doc/records/crossing_$*.txt
+	@signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 2 \
+	  --out build/sweep/crossing_$* $(call RECORD,$*,doc/records/crossing_$*.txt)
+	@signoff sim sweeps/crossings.toml convert --corner $* --samples 0 -j 2 --at dly0=1,0 \
+	  --out build/sweep/crossing_$*_convert $(call RECORD,$*,doc/records/crossing_$*.txt)
 
 # convert at DLY = 00 at each corner of the sign-off, at its own supply
 SUPPLY_tt := 1.8
@@ -98,15 +97,13 @@ dly00-corners: $(addprefix dly00-,$(COSIM_CORNERS))
 dly00-%: all
 	@mkdir -p doc/records
 	@echo "commit $(COMMIT), convert at DLY = 00, $*" | tee -a doc/records/dly00_$*.txt
-	@set -o pipefail; signoff sim signoff/umasar.toml convert --corner $* --samples 0 -j 1 --at dly0=0 \
-	  --at vdd=$(SUPPLY_$*) --at vddd=$(SUPPLY_$*) --out build/sweep/dly00_$* 2>&1 \
-	  | grep -E ' $*|^row |SIGNOFF|rror' | tee -a doc/records/dly00_$*.txt \
-	  || echo "convert at $* did not finish" | tee -a doc/records/dly00_$*.txt
+	@signoff sim signoff/umasar.toml convert --corner $* --samples 0 -j 1 --at dly0=0 \
+	  --at vdd=$(SUPPLY_$*) --at vddd=$(SUPPLY_$*) --out build/sweep/dly00_$* \
+	  $(call RECORD,$*,doc/records/dly00_$*.txt)
 
 # the ripple at phase 0 with the logic as gates, from its own configuration outside signoff/
 ripple-gates: all
 	@mkdir -p doc/records
 	@echo "commit $(COMMIT), ripple on the gates at tt, phase 0 ns" | tee -a doc/records/ripple_gates_tt.txt
-	@set -o pipefail; signoff sim sweeps/gates.toml ripple_gates --corner tt --samples 0 --at ripple_phase=0 \
-	  --out build/sweep/ripple_gates 2>&1 | grep -E ' tt|^row |SIGNOFF|rror' | tee -a doc/records/ripple_gates_tt.txt \
-	  || echo "the ripple on the gates did not finish" | tee -a doc/records/ripple_gates_tt.txt
+	@signoff sim sweeps/gates.toml ripple_gates --corner tt --samples 0 --at ripple_phase=0 \
+	  --out build/sweep/ripple_gates $(call RECORD,tt,doc/records/ripple_gates_tt.txt)

@@ -24,6 +24,7 @@ LIBERTY_ss_passives_low = $(LIBERTY_ss_cold)
 LIBERTY_ff_passives_high = $(LIBERTY_ff_hot)
 CROSSING_CORNERS = ss_hot ff_cold ff_hot_low ss_passives_low ff_passives_high
 CROSSING_VIEWS = $(foreach corner,$(CROSSING_CORNERS),build/$(corner)/umasar_sar.sp)
+.SECONDARY: $(CROSSING_VIEWS)
 
 .PHONY: rtl logic cosim
 
