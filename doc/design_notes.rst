@@ -475,3 +475,19 @@ flip-flops but would decode T and B from a bit that changes on the same strobe e
 The long decks now co-simulate the logic from its RTL, and only decide and power run the
 gates, where the four extra flip-flops are 112 of the logic's 1,861 transistors (synthesis
 of commit d6b291e). The logic keeps 39.
+
+Register state at power-up
+--------------------------
+
+With PD low from the operating point, the gates converter of decide starts with its
+flip-flops in arbitrary states until CLK clears them at 1 ns. In the decide run recorded
+with commit 301e90b (tt, schematic) VREFT read 1.195 V there through its 20 Ω source, while
+about 5 mA flowed from VREFT to VREFB through the T and B switches of one plate, which the
+decode of that time turned on together whenever both halves of a decision were set. Each T
+or B gate is now a nor3b that also takes the opposite half (T = ~M & low & ~high on the P
+side, the halves swapped on the N side), so a pair with both halves set leaves both
+references off, and the logic bench's netlist check requires every T and B gate to be high
+for its own half alone. In a single-bench run of decide at tt on commit d6b291e (schematic)
+VREFT read 1.268 V at the operating point, where the deck's initial conditions hold every
+plate at 0.9 V, and had risen to 1.2994 V before the clear at 1 ns. decision_time
+read 82.37 ns, code_diff 0 and capture_ns 0.492 ns in that run.
