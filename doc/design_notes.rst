@@ -491,3 +491,27 @@ for its own half alone. In a single-bench run of decide at tt on commit d6b291e 
 VREFT read 1.268 V at the operating point, where the deck's initial conditions hold every
 plate at 0.9 V, and had risen to 1.2994 V before the clear at 1 ns. decision_time
 read 82.37 ns, code_diff 0 and capture_ns 0.492 ns in that run.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` ran each block's shortest bench and convert at five crossings of the
+supply, temperature and passive ranges (records ``crossing_<corner>.txt``, commits d759158
+and 61db726, which differ only in documents, schematic). Convert ran at DLY = 01 and 00, at
+the crossing's own supply and at 1.62 V. Every block row was met at every crossing except
+boot_gate_stress, which read 1.018 to 1.025 VDDA, as at the sign-off corners. Two convert
+cases missed a row, both at DLY = 00, and neither is mended yet.
+
+At ss and 85 C with 1.62 V (ss_hot) the 256 pair's remaining step read 0.2542 LSB against
+the settling rows' 0.25 LSB, and 0.0354 LSB at DLY = 01. The delay at DLY = 00 is 2.54 ns
+there, against 2.00 to 2.60 ns at the other crossings, while the VREFT and VREFB switches
+are at their weakest, hot and slow at the low supply. The codes were right (err_lsb 0.43).
+
+At ff and 0 C (ff_cold) wrong_decisions read 1 at 1.98 V and 2 at 1.62 V, with err_lsb 0.33
+and 0.67 and settle_lsb under 0.01 LSB. Each wrong decision came on a residue of 0.26 to
+0.41 LSB and repeated the decision before it. The residue stood flat for 0.6 ns before the
+CLKC rise, so the array had settled. In both settings the regeneration then pulls the
+differential input towards zero, from -0.28 to -0.08 LSB within 0.3 ns, but at DLY = 01 it
+returned to -0.25 LSB and the bit was right, while at DLY = 00 it crossed to +0.005 LSB and
+the bit repeated the one before. The cause, a memory of the previous decision in the
+comparator or in the reference and switch nodes behind the array, is not found yet.

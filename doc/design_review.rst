@@ -35,8 +35,10 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - The window is t_d plus the comparator reset less the latency, and must hold 7 time
        constants of the whole loop at every corner and crossing.
      - Rows settling and settling_mismatch (convert's settle_lsb at every corner and
-       seed); decide's quarter-LSB MSB input at every corner. The crossings are not run
-       yet (pending item crossings).
+       seed); decide's quarter-LSB MSB input at every corner. ``make crossings`` on commits
+       d759158 and 61db726 ran convert at five crossings: settle_lsb at most 0.0354 LSB at
+       DLY = 01, and 0.2542 LSB at ss, 85 C and 1.62 V with DLY = 00, which misses the
+       settling rows and is listed (design notes, Crossings of the ranges).
    * - R3
      - At ss_cold with DLY = 11 the tenth strobe came after CLK rose and the forcing rule
        set the LSB in every conversion; at ff_hot with DLY = 00 the MSB settled 2.7 time
@@ -46,8 +48,8 @@ A finding whose test comes with a part that is not built yet says so and stands 
        stands and only a pending one is forced; the register clears on a delayed copy of
        CLK, so DOUT captures first.
      - The logic bench's forced-finish cases with RDY high and low; rows function_dly00 and
-       settling_fast_delay. The make target ``decide-dly11`` has not been run yet (pending
-       item decide_dly11).
+       settling_fast_delay. ``make decide-dly11`` on commit 61db726: t10_ns 173.18 ns at
+       ss_cold with DLY = 11 against 200 ns, code_diff 0, capture_ns 0.741 ns.
    * - R4
      - The model took C_p from the array alone and missed about 65 fF of comparator and
        BOOT drain, 3.8 LSB rms against the 0.5 LSB agreement limit.
@@ -125,8 +127,10 @@ A finding whose test comes with a part that is not built yet says so and stands 
        ±256 LSB read wrong codes; every row ran the default setting.
      - blocks a user setting
      - The switches are sized at DLY = 00 at the fast corner.
-     - Rows settling_fast_delay and function_dly00. The other corners at DLY = 00 are not
-       run yet (pending item dly00_corners).
+     - Rows settling_fast_delay and function_dly00. ``make dly00-corners`` on commit 61db726:
+       settle_lsb 0.0100, 0.1286 and 0.0028 LSB at tt, ss_cold and ff_hot with
+       wrong_decisions 0; the crossings at DLY = 00 in ``make crossings``, where ss_hot's
+       settling and ff_cold's wrong decisions miss and are listed.
    * - R15
      - convert's nine inputs lie 8 to 13 LSB from the transitions of decision 2, so a 256
        step settled to 4 time constants leaves 24 codes missing while err_lsb reads 0.4.

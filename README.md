@@ -236,6 +236,20 @@ configuration in `signoff/`:
 
 `.ci/run` installs the packages that these use and calls `make test`.
 
+Sweeps outside CI
+-----------------
+
+The longer sweeps are make targets. Each appends the figures and rows that it printed, the
+commit it ran on and the sign-off command's exit status to a record in `doc/records/`.
+
+| target | what runs | record |
+|---|---|---|
+| `make -j3 crossings` | each block's shortest bench and convert at DLY = 01 and 00 at the crossings of `sweeps/crossings.toml` (ss at 85 C and 1.62 V, ff at 0 C and 1.98 V, ff at 85 C and 1.62 V, ss with res and cap low, ff with res and cap high) | `crossing_<corner>.txt` |
+| `make -j3 dly00-corners` | convert at DLY = 00 at tt, ss_cold and ff_hot, each at its own supply | `dly00_<corner>.txt` |
+| `make decide-dly11` | decide at ss_cold with DLY = 11 | `decide_dly11_ss_cold.txt` |
+| `make ripple-sweep` | the ripple bench at tt at eight phases of the ripple, 12.5 ns apart | `ripple_phase_tt.txt` |
+| `make ripple-gates` | the ripple at tt with the logic as gates (`sweeps/gates.toml`) | `ripple_gates_tt.txt` |
+
 Layout of the repository
 ------------------------
 
@@ -246,5 +260,6 @@ Layout of the repository
 | `rtl/` | the SAR logic in SystemVerilog, its synthesis script, the netlister onto the kit's cell SPICE and the OpenSTA script that writes the co-simulated view of each corner |
 | `benches/` | transistor benches as ngspice decks, the post scripts that process their records, and the logic bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `sweeps/` | configurations of the sweeps outside CI, which include the sign-off configuration |
 | `tests/` | pytest tests of the bench processing, the logic benches and the planted faults |
 | `doc/` | design notes, the design review table and the performance record |
