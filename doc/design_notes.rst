@@ -513,5 +513,12 @@ and 0.67 and settle_lsb under 0.01 LSB. Each wrong decision came on a residue of
 CLKC rise, so the array had settled. In both settings the regeneration then pulls the
 differential input towards zero, from -0.28 to -0.08 LSB within 0.3 ns, but at DLY = 01 it
 returned to -0.25 LSB and the bit was right, while at DLY = 00 it crossed to +0.005 LSB and
-the bit repeated the one before. The cause, a memory of the previous decision in the
-comparator or in the reference and switch nodes behind the array, is not found yet.
+the bit repeated the one before. A rerun of that deck with the comparator's nodes saved
+(ff_cold at DLY = 00, commit d759158, not a signoff bench) shows the top plates' common
+mode falling 0.6 mV in the first 0.1 ns after the CLKC rise while their difference rose
+0.115 mV, so about a fifth of the comparator's common-mode kickback reached its input as a
+differential step, and the latch then resolved a residue of about 0.1 LSB. The bottom plates
+behind the two top plates sit on unlike switches (the VREFT pfet on one side and the VREFB
+nfet on the other, in the pattern of the decisions so far), whose time constant with a
+group is about 0.1 ns, as short as the kick. That would make the differential step follow
+the earlier decisions, but it is not yet shown, and the miss is listed.
