@@ -462,44 +462,45 @@ VCMB offset under conversion load
 ---------------------------------
 
 Through steady conversions VCMB stands above VCM by much more than the buffer's static
-offset. convert read vcmb_error_mv 20.64 at tt and 37.74 at ss_cold (single-bench runs of
-commit d6b291e, schematic), while vcm_loop leaves VCMB 2.2 mV below VCM at tt, 6.9 mV below
-at ss_cold and 3.3 mV above at ff_hot with no load current.
+offset. convert read vcmb_error_mv 20.64 at tt and 37.74 at ss_cold in single-bench runs of
+commit d6b291e, and 8.41 at ff_hot (14.07 with DLY = 00 at 1.62 V) in a single-bench run of
+commit 5be8661, which has the same circuit (schematic). With no load current vcm_loop leaves
+VCMB 2.2 mV below VCM at tt, 6.9 mV below at ss_cold and 3.3 mV above at ff_hot.
 
 The cause is a net charge that the bottom-plate switches return to VCMB every conversion. A
 copy of the convert deck with a constant +0.8 FS input, ten conversions, and VCMB split into
-one 0 V source for each group of loads (not a signoff bench) gave the following over the
-last four conversions, in femtocoulombs a conversion drawn from VCMB. A negative net is
-charge that the buffer must sink.
+one 0 V source for each group of loads (commit d6b291e, schematic, not a signoff bench) gave
+the following over the last four conversions, in femtocoulombs a conversion drawn from VCMB.
+A negative net is charge that the buffer must sink.
 
 ========================  ==========  ==========
 load                      tt          ss_cold
 ========================  ==========  ==========
-P-side switches           +964        +1027
-N-side switches           −1395       −1682
-array terminating units   0           0
-BOOT top-plate ties       0           0
-net, sampling phase       −295        −682
-net, conversion steps     −134        +27
-net                       −431        −655
+P-side switches           +964.3      +1027.2
+N-side switches           −1395.0     −1681.7
+array terminating units   −0.3        −0.5
+BOOT top-plate ties       0.0         0.0
+net, sampling phase       −296.5      −680.2
+net, conversion steps     −134.3      +25.7
+net                       −430.8      −654.5
 average current           −0.86 µA    −1.31 µA
 ========================  ==========  ==========
 
 To first order the two sides cancel, because each pair moves one plate to VREFT and the
-other to VREFB and both return to VCMB together. The net flows mostly in the first 30 ns
-of the sampling phase, when the plates that held VREFT give back more charge than those
-that held VREFB draw. The linear charge of the array cancels there, so the net is the
-switches' own charge. It was not split by device. Injection at the reference switches'
-turn-off and the nonlinear junctions of the bottom-plate nodes are the likely sources.
+other to VREFB and both return to VCMB together. The net flows mostly in the first 30 ns of
+the sampling phase, when the plates that held VREFT give back more charge than those that
+held VREFB draw. The linear charge of the array cancels there, so the net is the switches'
+own charge. It was not split by device. Injection at the reference switches' turn-off and
+the nonlinear junctions of the bottom-plate nodes are the likely sources.
 
 The buffer is a single-stage OTA, so its closed-loop output resistance is about 1/gm of the
-input pair whatever its gain. A DC sweep of a current into VCMB in the vcm_loop deck gave
-23.7 kΩ at tt, 22.2 kΩ at ss_cold and 27.1 kΩ at ff_hot, and VCMB rose by 24 mV at tt and
-22 mV at ss_cold for 1 µA sunk. The 4 µA tail is far from its limit at these currents. The
-sweep predicts 18.6 mV at tt for 0.86 µA, against a mean of 19.2 mV in the probe deck. At
-ss_cold it predicts about 23 mV against 30.5 mV, and the difference was not attributed. The
-loop's 0.2 MHz unity-gain frequency gives VCMB a time constant of about 0.8 µs, so the
-offset builds over five or six conversions.
+input pair whatever its gain. A DC sweep of a current into VCMB in a copy of the vcm_loop
+deck (commit d6b291e, schematic) gave 23.7 kΩ at tt, 22.2 kΩ at ss_cold and 27.1 kΩ at
+ff_hot, and VCMB rose by 24 mV at tt and 22 mV at ss_cold for 1 µA sunk. The 4 µA tail is
+far from its limit at these currents. The sweep predicts 18.6 mV at tt for 0.86 µA, against
+a mean of 19.2 mV in the probe deck. At ss_cold it predicts about 23 mV against 30.5 mV, and
+the difference was not attributed. The loop's 0.2 MHz unity-gain frequency gives VCMB a time
+constant of about 0.8 µs, so the offset builds over five or six conversions.
 
 A VCMB offset does not move codes. The step of each pair is VREFT − VREFB on the
 differential top-plate voltage whatever VCMB is, and the sampled charge holds VIN − VCMB on
@@ -520,15 +521,15 @@ ff_hot      0.83 / 0.89 / 0.97    256 / 254 / 252       0.15 at each
 The reset time did not change. Because the common mode falls as the pairs leave VCMB, the
 early and late decisions of a conversion see different common modes, so a threshold that
 follows the common mode would move codes. With mismatch (four seeds at ss_cold, a ramp of
-±6 mV in 0.1 mV steps in a copy of comp_check) the thresholds of −5.5, +1.1, −1.0 and
-−4.1 mV moved by one step or none between 0.9 and 0.82 V, at most about 0.1 mV or
-0.07 LSB. At 38 mV the later decisions at ss_cold take about 0.3 ns longer each, which
-adds an estimated 3 ns at most to the tenth decision against the 35 ns between the 165 ns
-design target and the 200 ns limit.
+±6 mV in 0.1 mV steps in a copy of comp_check, commit d6b291e) the thresholds of −5.5, +1.1,
+−1.0 and −4.1 mV moved by one step or none between 0.9 and 0.82 V, at most about 0.1 mV or
+0.07 LSB. At 38 mV the later decisions at ss_cold take about 0.3 ns longer each, which adds
+an estimated 3 ns at most to the tenth decision against the 35 ns between the 165 ns design
+target and the 200 ns limit.
 
 The offset is therefore held by a row of its own, vcm_buffer_offset, at most 50 mV of
 convert.vcmb_error_mv at every corner, which keeps the comparator's common mode inside the
-80 mV that was checked. Halving the offset would take twice the tail current, 7 µW more
-at tt, which brings VCMBUF and BIAS close to their 20 µW budget. A few millivolts would need an
+80 mV that was checked. Halving the offset would take twice the tail current, 7 µW more at
+tt, which brings VCMBUF and BIAS close to their 20 µW budget. A few millivolts would need an
 output resistance of a few kilohms, which a single stage reaches only with tens of
 microamperes, or a second gain stage and its own compensation against the 20 pF load.
