@@ -463,8 +463,8 @@ VCMB offset under conversion load
 
 Through steady conversions VCMB stands above VCM by much more than the buffer's static
 offset. convert read vcmb_error_mv 20.64 at tt and 37.74 at ss_cold in single-bench runs of
-commit d6b291e, and 8.41 at ff_hot (14.07 with DLY = 00 at 1.62 V) in a single-bench run of
-commit 5be8661, which has the same circuit (schematic). With no load current vcm_loop leaves
+commit d6b291e, and 8.41 at ff_hot (14.07 with DLY = 00 at 1.62 V) and again 37.74 at
+ss_cold in single-bench runs of commit 5be8661, which has the same circuit (schematic). With no load current vcm_loop leaves
 VCMB 2.2 mV below VCM at tt, 6.9 mV below at ss_cold and 3.3 mV above at ff_hot.
 
 The cause is a net charge that the bottom-plate switches return to VCMB every conversion. A
