@@ -213,7 +213,9 @@ A finding whose test comes with a part that is not built yet says so and stands 
        power-down leaves; convert and wake print VCMB's distance from VCM at each sampling
        edge (design notes, Array state at the start of a deck). Rows decision_time (123.8 ns
        at ss_cold in the CI run of commit 1da05bd, against 139.4 ns in that of a541985) and
-       wakeup. VCMB's steady offset under conversion is listed as pending item vcmb_drift.
+       wakeup. VCMB's steady offset under conversion, the switches' net charge against the
+       buffer's output resistance, is held by row vcm_buffer_offset (design notes, VCMB
+       offset under conversion load).
    * - R23
      - No deck ran the comparator's .noise, so its 0.36 mV target and the model's noise term
        rested on no simulation. A hand estimate from the transient gives 0.14 to 0.22 mV.
