@@ -291,8 +291,14 @@ the gates move it by the ripple's 50 mV. A view whose bridges drove a unit level
 behavioural source scaled by the VDDD pin was tried in a CI run of commit 83ad9f2: convert at
 ss_cold took 345 s, but at tt, at ff_hot and in every mismatch sample no convert run had
 finished after 12 minutes of CPU, against about 4 minutes expected, and the run was stopped.
-The view keeps the nominal level, and the ripple rows on it are listed as open (pending
-item ripple_logic_level).
+The view keeps the nominal level. The ripple deck with the logic as gates, whose outputs
+follow VDDD (``make ripple-gates``, tt, ripple phase 0, commit d6b291e, schematic), read
+shift_lsb 0 and residue_mv 1.5496, as the co-simulated view does in CI at that corner, so
+the fixed level hides no shift there. It costs about an hour of CPU and runs outside CI.
+
+The ripple's phase against the conversions was swept at tt in eight steps of 12.5 ns over
+its 100 ns period (``make ripple-sweep``, commit 61db726, schematic). shift_lsb read 0 at
+every phase, so no phase is worse than another at the nominal corner, and CI keeps phase 0.
 
 Icarus model under a path with capitals
 ---------------------------------------

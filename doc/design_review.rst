@@ -113,8 +113,9 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - Ripple dithers near codes 341 and 682, whose alternating bits leave every decision
        a third of its weight, and reads the worse position.
      - Rows supply_ripple, supply_ripple_mismatch, supply_ripple_margin and
-       supply_ripple_margin_mismatch. The phase sweep is the make target ``ripple-sweep``
-       (pending item ripple_phase_sweep).
+       supply_ripple_margin_mismatch. ``make ripple-sweep`` on commit 61db726 read shift_lsb
+       0 at all eight phases at tt, so CI keeps phase 0; ``make ripple-gates`` read 0 with
+       the logic as gates at phase 0.
    * - R13
      - The wake bench compared codes only with the last four codes of the same run, so a
        converter that never recovers from power-down and reads a constant code passes.

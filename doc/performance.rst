@@ -350,3 +350,37 @@ single-bench run above, whose deck held the same circuit with its pin network wr
 in place of ``benches/bench_pins.spice``. The figure moves by about a tenth with the order
 of the netlist, because the averaged current is mostly the switching spikes, which the
 0.2 ns step samples coarsely; the row's limit is 160 µW.
+
+Sweeps outside CI
+-----------------
+
+The make targets of the README ran side by side on the eight cores, with five to nine runs
+sharing them, on commits d759158 to 61db726. CPU is each deck's ``Total analysis time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - decks
+     - CPU per deck (s)
+     - wall (min)
+   * - ``make -j2 crossings``
+     - five crossings, each with six block benches and four convert runs of eleven conversions
+     - convert 163 to 456
+     - 32
+   * - ``make -j3 dly00-corners``
+     - convert at tt, ss_cold and ff_hot
+     - 252 to 263
+     - 5
+   * - ``make decide-dly11``
+     - decide at ss_cold, three input pairs
+     - 1,360
+     - 22
+   * - ``make ripple-sweep``
+     - eight ripple runs of seventeen conversions, four at a time
+     - 345 to 440
+     - 14
+   * - ``make ripple-gates``
+     - the ripple with the logic as gates
+     - 3,709 (218 a conversion)
+     - 62
