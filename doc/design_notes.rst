@@ -502,32 +502,38 @@ Crossings of the ranges
 -----------------------
 
 ``make crossings`` ran each block's shortest bench and convert at five crossings of the
-supply, temperature and passive ranges (records ``crossing_<corner>.txt``, commits d759158
-and 61db726, which differ only in documents, schematic). Convert ran at DLY = 01 and 00, at
-the crossing's own supply and at 1.62 V. Every block row was met at every crossing except
-boot_gate_stress, which read 1.018 to 1.025 VDDA, as at the sign-off corners. Two convert
-cases missed a row, both at DLY = 00, and neither is mended yet.
+supply, temperature and passive ranges (records ``crossing_<corner>.txt``, schematic).
+Convert ran at DLY = 01 and 00, at the crossing's own supply and at 1.62 V. Every block row
+was met at every crossing except boot_gate_stress, which read 1.018 to 1.025 VDDA, as at the
+sign-off corners. Two convert cases missed a row.
 
-At ss and 85 C with 1.62 V (ss_hot) the 256 pair's remaining step read 0.2542 LSB against
-the settling rows' 0.25 LSB, and 0.0354 LSB at DLY = 01. The delay at DLY = 00 is 2.54 ns
-there, against 2.00 to 2.60 ns at the other crossings, while the VREFT and VREFB switches
-are at their weakest, hot and slow at the low supply. The codes were right (err_lsb 0.43).
+At ss and 85 C with 1.62 V (ss_hot) the 256 pair's remaining step read 0.2542 LSB at
+DLY = 00 against the settling rows' 0.25 LSB, and 0.0354 LSB at DLY = 01 (commit d759158).
+The delay at DLY = 00 is 2.54 ns there, no shorter than at the other crossings, but the
+VREFT and VREFB switches are at their weakest, hot and slow at the low supply. Of the
+remaining 0.79 mV on the two bottom plates, the VREFT and VREFB nodes themselves held about
+0.15 mV, so the switches set the rest. A copy of the deck with both switches of the 256
+pair a quarter wider (not a signoff bench) read 0.176 LSB, and the cell now has a 80/0.15 µm
+VREFT pfet and a 40/0.15 µm VREFB nfet in place of 64 and 32 µm. The crossing run on commit
+17ba327 reads 0.1762 LSB at DLY = 00 and 0.026 LSB at DLY = 01 at ss_hot, and convert at
+the three sign-off corners and at DLY = 00 on ff_hot kept wrong_decisions 0 and settle_lsb
+at most 0.0197 LSB (a single run of ``signoff sim`` on commit 17ba327).
 
-At ff and 0 C (ff_cold) wrong_decisions read 1 at 1.98 V and 2 at 1.62 V, with err_lsb 0.33
-and 0.67 and settle_lsb under 0.01 LSB. Each wrong decision came on a residue of 0.26 to
-0.41 LSB and repeated the decision before it. The residue stood flat for 0.6 ns before the
-CLKC rise, so the array had settled. In both settings the regeneration then pulls the
-differential input towards zero, from -0.28 to -0.08 LSB within 0.3 ns, but at DLY = 01 it
-returned to -0.25 LSB and the bit was right, while at DLY = 00 it crossed to +0.005 LSB and
-the bit repeated the one before. A rerun of that deck with the comparator's nodes saved
-(ff_cold at DLY = 00, commit d759158, not a signoff bench) shows the top plates' common
-mode falling 0.6 mV in the first 0.1 ns after the CLKC rise while their difference rose
-0.115 mV, so about a fifth of the comparator's common-mode kickback reached its input as a
-differential step, and the latch then resolved a residue of about 0.1 LSB. The bottom plates
-behind the two top plates sit on unlike switches (the VREFT pfet on one side and the VREFB
-nfet on the other, in the pattern of the decisions so far), whose time constant with a
-group is about 0.1 ns, as short as the kick. That would make the differential step follow
-the earlier decisions, but it is not yet shown, and the miss is listed.
+At ff and 0 C (ff_cold) wrong_decisions read 1 at 1.98 V and 2 at 1.62 V at DLY = 00 on
+commit d759158, and after the wider switches 1 at DLY = 01 at both supplies and 2 at DLY =
+00 at 1.62 V on commit 17ba327, with err_lsb at most 0.7 and settle_lsb under 0.01 LSB. The
+same three inputs are involved every time, with residues of 0.26 to 0.41 LSB, and the
+comparator gets them right or wrong from one run to the next. The residue stood flat for
+0.6 ns before the CLKC rise, so the array had settled. A rerun of the DLY = 00 deck of
+commit d759158 with the comparator's nodes saved (not a signoff bench) shows the top
+plates' common mode falling 0.6 mV in the first 0.1 ns after the CLKC rise while their
+difference rose 0.115 mV, so about a fifth of the comparator's common-mode kickback reached
+its input as a differential step, and the latch then resolved a residue of about 0.1 LSB.
+The bottom plates behind the two top plates sit on unlike switches (the VREFT pfet on one
+side and the VREFB nfet on the other, in the pattern of the decisions so far), whose time
+constant with a group is about 0.1 ns, as short as the kick. That would explain the
+differential step, but it is not yet shown, and the miss is listed. The comparator then
+resolves about 0.4 LSB at ff_cold, where the row's margin assumes 0.2 LSB.
 
 VCMB offset under conversion load
 ---------------------------------

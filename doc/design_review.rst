@@ -37,8 +37,10 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - Rows settling and settling_mismatch (convert's settle_lsb at every corner and
        seed); decide's quarter-LSB MSB input at every corner. ``make crossings`` on commits
        d759158 and 61db726 ran convert at five crossings: settle_lsb at most 0.0354 LSB at
-       DLY = 01, and 0.2542 LSB at ss, 85 C and 1.62 V with DLY = 00, which misses the
-       settling rows and is listed (design notes, Crossings of the ranges).
+       DLY = 01, and 0.2542 LSB at ss, 85 C and 1.62 V with DLY = 00, which missed the
+       settling rows. The 256 pair's switches were widened by a quarter, and the rerun at
+       that crossing on commit 17ba327 reads 0.1762 LSB (design notes, Crossings of the
+       ranges).
    * - R3
      - At ss_cold with DLY = 11 the tenth strobe came after CLK rose and the forcing rule
        set the LSB in every conversion; at ff_hot with DLY = 00 the MSB settled 2.7 time
@@ -131,7 +133,8 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - Rows settling_fast_delay and function_dly00. ``make dly00-corners`` on commit 61db726:
        settle_lsb 0.0100, 0.1286 and 0.0028 LSB at tt, ss_cold and ff_hot with
        wrong_decisions 0; the crossings at DLY = 00 in ``make crossings``, where ss_hot's
-       settling and ff_cold's wrong decisions miss and are listed.
+       settling missed and was mended, and ff_cold's wrong decisions, at DLY = 01 as well,
+       are listed.
    * - R15
      - convert's nine inputs lie 8 to 13 LSB from the transitions of decision 2, so a 256
        step settled to 4 time constants leaves 24 codes missing while err_lsb reads 0.4.
