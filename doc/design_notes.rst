@@ -505,7 +505,9 @@ Crossings of the ranges
 supply, temperature and passive ranges (records ``crossing_<corner>.txt``, schematic).
 Convert ran at DLY = 01 and 00, at the crossing's own supply and at 1.62 V. Every block row
 was met at every crossing except boot_gate_stress, which read 1.018 to 1.025 VDDA, as at the
-sign-off corners. Two convert cases missed a row.
+sign-off corners. Two convert cases missed a row, at ss_hot and ff_cold. The other three
+crossings ran again with the wider switches below (commit 7d16801) and met every convert
+row, with settle_lsb at most 0.0596 LSB and wrong_decisions 0.
 
 At ss and 85 C with 1.62 V (ss_hot) the 256 pair's remaining step read 0.2542 LSB at
 DLY = 00 against the settling rows' 0.25 LSB, and 0.0354 LSB at DLY = 01 (commit d759158).

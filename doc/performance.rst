@@ -297,6 +297,13 @@ on this machine's eight cores; the wall and CPU times are those of bash's ``time
      - 28.8 min
      - 193 min
      - SIGNOFF OPEN; .ci/run exited 0, the machine otherwise idle; spec 1,406 s, faults 312 s
+   * - 7d16801
+     - as 94c25ef, with the nor3b switch decode, the wider 256 switches and row
+       vcm_buffer_offset, on another machine of the same kind
+     - 37.3 min
+     - 251 min
+     - SIGNOFF OPEN; .ci/run exited 0 (2,233 s), the machine otherwise idle; spec 1,937 s,
+       faults 290 s
 
 The run of fe2f372 was made as::
 
@@ -339,6 +346,16 @@ conversions, was:
      - both
      - tt, ss_cold, ff_hot
      - 264, 271, 241 a pair
+
+In the CI run of 7d16801 they were: convert 28.8 to 38.1 s a conversion (tt, ss_cold, ff_hot,
+the two runs at DLY = 00 and five samples; 317 to 419 s for eleven), ripple 24.3 to 36.0 s
+(413 to 612 s for seventeen), wake 508 to 600 s a deck, power 172 s on the gates (894 s) and
+decide 381, 398 and 360 s a pair. The whole-converter decks took 13 to 52 % more CPU a
+conversion than in the run of 1da05bd, ripple and convert, whose circuits changed only by
+the 256 switches, as well as decide and power, whose gates grew by 140 transistors. That
+run was made on an earlier machine, and the two causes were not separated. The same convert decks took 223 to 336 s in
+a single run of ``signoff sim`` with eight runs at a time on commit 17ba327, which has the
+same circuit.
 
 In the CI run of 1da05bd the same figures were: convert 22.8 to 25.0 s a conversion (tt,
 ss_cold, ff_hot, the two runs at DLY = 00 and five samples; 250 to 275 s for eleven),

@@ -58,7 +58,7 @@ judged there alone.
 
 <!-- results: written by doc/results_table.py from a sign-off run; do not edit by hand -->
 
-Verdict: `SIGNOFF OPEN` (CI run of commit 94c25ef on a clean clone with .ci/run and an empty HOME, 29 min; figures from the schematic).
+Verdict: `SIGNOFF OPEN` (CI run of commit 7d16801 on a clean clone with .ci/run and an empty HOME, 37 min; figures from the schematic).
 
 | check | item | status | as signoff printed it | pending reason |
 |---|---|---|---|---|
@@ -69,14 +69,14 @@ Verdict: `SIGNOFF OPEN` (CI run of commit 94c25ef on a clean clone with .ci/run 
 | reference |  | n/a | no Liberty is given, and [[spec]] rows judge the model: UMASAR is a converter macro, not a cell library: its specification rows judge it, through transistor benches and the converter model |  |
 | spec | function_tt | pass | 0.4 LSB (at most 1) at tt |  |
 | spec | function | pass | 0.428571 LSB (at most 1) at ss_cold; 3 values from 0.4 to 0.42857 |  |
-| spec | function_mismatch | pass | 0.4 LSB (at most 1) at tt sample 1; 5 values from 0.25 to 0.4 |  |
-| spec | decision_time | pass | 123.82 ns (at most 200) at ss_cold; 3 values from 58.48 to 123.82 |  |
+| spec | function_mismatch | pass | 0.5 LSB (at most 1) at tt sample 5; 5 values from 0.33333 to 0.5 |  |
+| spec | decision_time | pass | 123.88 ns (at most 200) at ss_cold; 3 values from 58.46 to 123.88 |  |
 | spec | sndr | fail | there is no [[bench]] named model yet | comes with the model; the FFT of the model's 2^14-point record is not built yet |
 | spec | inl | fail | there is no [[bench]] named model yet | comes with the model; the code-density record of 30 seeds is not built yet |
 | spec | supply_ripple | pass | 0 LSB (at most 1) at tt; 3 values from 0 to 0 |  |
 | spec | supply_ripple_mismatch | pass | 0.25 LSB (at most 1) at tt sample 1; 5 values from 0 to 0.25 |  |
-| spec | power | pass | 55.2017 uW (at most 160) at tt |  |
-| spec | powerdown_current | pass | 1.15766 uA (at most 2) at ff_hot; 3 values from 0.023424 to 1.1577 |  |
+| spec | power | pass | 55.076 uW (at most 160) at tt |  |
+| spec | powerdown_current | pass | 1.15766 uA (at most 2) at ff_hot; 3 values from 0.018363 to 1.1577 |  |
 | spec | wakeup | pass | 0.5 us (at most 5) at tt; 3 values from 0.5 to 0.5 |  |
 | spec | model_agreement | fail | there is no [[bench]] named agree yet | comes with the model; the agree bench needs the model's codes |
 | spec | vcm_buffer_stability | pass | 91.0383 deg (at least 60) at tt; 3 values from 91.038 to 91.063 |  |
@@ -86,28 +86,29 @@ Verdict: `SIGNOFF OPEN` (CI run of commit 94c25ef on a clean clone with .ci/run 
 | spec | flow_routing | fail | there is no [[bench]] named flow yet | comes with the OpenROAD flow; the logic is synthesised but not placed or routed yet |
 | spec | flow_setup | fail | there is no [[bench]] named flow yet | comes with the OpenROAD flow; no routed netlist to time yet |
 | spec | flow_hold | fail | there is no [[bench]] named flow yet | comes with the OpenROAD flow; no routed netlist to time yet |
-| spec | settling | pass | 0.008 LSB (at most 0.25) at ss_cold; 3 values from 0.0009 to 0.008 |  |
-| spec | settling_mismatch | pass | 0.0029 LSB (at most 0.25) at tt sample 3; 5 values from 0.0012 to 0.0029 |  |
-| spec | settling_fast_delay | pass | 0.002 LSB (at most 0.25) at ff_hot dly0=0 |  |
-| spec | settling_fast_delay_low_supply | pass | 0.0213 LSB (at most 0.25) at ff_hot dly0=0 vdd=1.62 vddd=1.62 |  |
+| spec | settling | pass | 0.0121 LSB (at most 0.25) at ss_cold; 3 values from 0.0006 to 0.0121 |  |
+| spec | settling_mismatch | pass | 0.0032 LSB (at most 0.25) at tt sample 3; 5 values from 0.001 to 0.0032 |  |
+| spec | settling_fast_delay | pass | 0.0018 LSB (at most 0.25) at ff_hot dly0=0 |  |
+| spec | settling_fast_delay_low_supply | pass | 0.0197 LSB (at most 0.25) at ff_hot dly0=0 vdd=1.62 vddd=1.62 |  |
 | spec | function_dly00 | pass | 0.4 LSB (at most 1) at ff_hot dly0=0 |  |
 | spec | wrong_decisions | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |  |
 | spec | logic_views_agree | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |  |
-| spec | logic_views_delay | fail | 1.725 (at most 1.2) at ss_cold; 3 values from 1.3367 to 1.725, 3 outside | decide's delay_ratio reads 1.40 at tt, 1.73 at ss_cold and 1.34 at ff_hot against 1.2 (schematic, CI run of commit 1da05bd; 1.44, 1.66 and 1.31 before STB was buffered, CI run of a541985): the co-simulated view takes its delays from the Liberty, characterised with layout parasitics, and the gates run the kit's cell SPICE without them, so STB to the 256 pair took 0.99 to 1.35 ns against 0.68 to 0.99 ns at tt in a single-bench run of 0296ac3 (design notes, Co-simulated delays against the kit's cell netlists); one attempt recorded |
-| spec | decision_capture | pass | 0.3666 ns (at least 0.1) at ff_hot; 3 values from 0.3666 to 0.742 |  |
+| spec | logic_views_delay | fail | 1.7937 (at most 1.2) at ss_cold; 3 values from 1.3428 to 1.7937, 3 outside | comes with the OpenROAD flow's routed netlist: decide's delay_ratio reads 1.44 at tt (single-bench run of d6b291e), 1.73 at ss_cold and 1.34 at ff_hot (CI run of 1da05bd) against 1.2 (schematic); the co-simulated view takes its delays from the Liberty, characterised with the cells' layout parasitics, and the gates run the kit's cell SPICE without them, so which view is late is decided only by a gates view with the routed netlist's extracted parasitics (design notes, Co-simulated delays against the kit's cell netlists); one attempt recorded |
+| spec | decision_capture | pass | 0.3649 ns (at least 0.1) at ff_hot; 3 values from 0.3649 to 0.7401 |  |
 | spec | function_ramp | pass | 0 (at most 0) at tt |  |
 | spec | supply_ripple_margin | pass | 0 LSB (at most 0.75) at tt; 3 values from 0 to 0 |  |
 | spec | supply_ripple_margin_mismatch | pass | 0.25 LSB (at most 0.75) at tt sample 1; 5 values from 0 to 0.25 |  |
 | spec | comparator_noise | pass | 255.739 uV (at most 500) at ff_hot; 3 values from 197.22 to 255.74 |  |
 | spec | comparator_threshold | pass | 0.153846 uV (at least -312, at most 312) at tt; 3 values from 0.15385 to 0.15385 |  |
-| spec | boot_gate_stress | fail | 1.02513 (at most 1) at ss_cold; 3 values from 1.0172 to 1.0251, 3 outside | largest BOOT gate-to-terminal voltage is 1.017 VDDA at tt, 1.025 at ss_cold and 1.018 at ff_hot (boot bench, schematic) against 1.0, after three recorded designs (1.064/1.082/1.055, 1.037/1.047/1.035, 1.017/1.025/1.018; design notes, Gate stress of the sampling switch): the boosted path stays within 1.018 VDDA, and the remainder is the Miller overshoot of CMOS outputs at their input edges, which is never zero, so the row is out of reach as written |
-| spec | top_plate_power_down | pass | 5.79 mV (at most 50) at ss_cold; 3 values from 0 to 5.79 |  |
+| spec | boot_gate_stress | fail | 1.02513 (at most 1) at ss_cold; 3 values from 1.0172 to 1.0251, 3 outside | largest BOOT gate-to-terminal voltage is 1.017 VDDA at tt, 1.025 at ss_cold and 1.018 at ff_hot (boot bench, schematic) against 1.0, and 1.018 to 1.025 at the five crossings of make crossings (commits d759158 and 61db726), after three recorded designs (1.064/1.082/1.055, 1.037/1.047/1.035, 1.017/1.025/1.018; design notes, Gate stress of the sampling switch): the boosted path stays within 1.018 VDDA, and the remainder is the Miller overshoot of CMOS outputs at their input edges, which is never zero, so the row is out of reach as written |
+| spec | vcm_buffer_offset | pass | 38.55 mV (at most 50) at ss_cold; 3 values from 8.48 to 38.55 |  |
+| spec | top_plate_power_down | pass | 5.78 mV (at most 50) at ss_cold; 3 values from 0 to 5.78 |  |
 | spec | wakeup_settled | pass | 0 LSB (at most 2) at tt; 3 values from 0 to 0 |  |
 | spec | wakeup_input | pass | 2.4 LSB (at most 20) at tt; 3 values from 1.4 to 2.4 |  |
 | rebuilt |  | n/a | no [[rebuilt]] view is listed |  |
 | goals |  | n/a | no [[goal]] has a bound |  |
-| faults | logic_dac_direction | pass | caught by spec:logic_bench: 1394555 (at most 0) at tt |  |
-| faults | coarse_transient_step | pass | caught by spec:wrong_decisions: 8 (at most 0) at ss_cold; 3 values from 0 to 8, 2 outside |  |
+| faults | logic_dac_direction | pass | caught by spec:logic_bench: 1394564 (at most 0) at tt |  |
+| faults | coarse_transient_step | pass | caught by spec:wrong_decisions: 7 (at most 0) at ss_cold; 3 values from 0 to 7, 1 outside |  |
 | faults | comp_outputs_swapped | pass | caught by spec:function_tt: 1023 LSB (at most 1) at tt |  |
 | faults | dout_low_bits_swapped | pass | caught by spec:function_ramp: 4 (at most 0) at tt |  |
 
@@ -119,14 +120,14 @@ Each row's figure at each corner or sample, as its bench printed it in the same 
 | function | max 1.0 | tt | 0.4 |
 | function | max 1.0 | ss_cold | 0.428571 |
 | function | max 1.0 | ff_hot | 0.4 |
-| function_mismatch | max 1.0 | tt_sample_1 | 0.4 |
-| function_mismatch | max 1.0 | tt_sample_2 | 0.25 |
-| function_mismatch | max 1.0 | tt_sample_3 | 0.25 |
-| function_mismatch | max 1.0 | tt_sample_4 | 0.4 |
-| function_mismatch | max 1.0 | tt_sample_5 | 0.4 |
-| decision_time | max 200 | tt | 82.42 |
-| decision_time | max 200 | ss_cold | 123.82 |
-| decision_time | max 200 | ff_hot | 58.48 |
+| function_mismatch | max 1.0 | tt_sample_1 | 0.428571 |
+| function_mismatch | max 1.0 | tt_sample_2 | 0.428571 |
+| function_mismatch | max 1.0 | tt_sample_3 | 0.428571 |
+| function_mismatch | max 1.0 | tt_sample_4 | 0.333333 |
+| function_mismatch | max 1.0 | tt_sample_5 | 0.5 |
+| decision_time | max 200 | tt | 82.48 |
+| decision_time | max 200 | ss_cold | 123.88 |
+| decision_time | max 200 | ff_hot | 58.46 |
 | sndr | min 57 | | no run of its bench (model) |
 | sndr_stretch | min 59 (stretch) | | no run of its bench (model) |
 | inl | max 1.0 | | no run of its bench (model) |
@@ -136,11 +137,11 @@ Each row's figure at each corner or sample, as its bench printed it in the same 
 | supply_ripple_mismatch | max 1.0 | tt_sample_1 | 0.250 |
 | supply_ripple_mismatch | max 1.0 | tt_sample_2 | 0.250 |
 | supply_ripple_mismatch | max 1.0 | tt_sample_3 | 0.000 |
-| supply_ripple_mismatch | max 1.0 | tt_sample_4 | 0.000 |
-| supply_ripple_mismatch | max 1.0 | tt_sample_5 | 0.000 |
-| power | max 160 | tt | 55.2017 |
-| powerdown_current | max 2.0 | tt | 0.0240656 |
-| powerdown_current | max 2.0 | ss_cold | 0.0234238 |
+| supply_ripple_mismatch | max 1.0 | tt_sample_4 | 0.250 |
+| supply_ripple_mismatch | max 1.0 | tt_sample_5 | 0.250 |
+| power | max 160 | tt | 55.076 |
+| powerdown_current | max 2.0 | tt | 0.0242251 |
+| powerdown_current | max 2.0 | ss_cold | 0.0183626 |
 | powerdown_current | max 2.0 | ff_hot | 1.15766 |
 | wakeup | max 5.0 | tt | 0.500 |
 | wakeup | max 5.0 | ss_cold | 0.500 |
@@ -160,17 +161,17 @@ Each row's figure at each corner or sample, as its bench printed it in the same 
 | flow_routing | max 0 | | no run of its bench (flow) |
 | flow_setup | min 0 | | no run of its bench (flow) |
 | flow_hold | min 0 | | no run of its bench (flow) |
-| logic_power |  (stretch) | tt | 51.4504 |
-| settling | max 0.25 | tt | 0.0013 |
-| settling | max 0.25 | ss_cold | 0.0080 |
-| settling | max 0.25 | ff_hot | 0.0009 |
-| settling_mismatch | max 0.25 | tt_sample_1 | 0.0013 |
-| settling_mismatch | max 0.25 | tt_sample_2 | 0.0015 |
-| settling_mismatch | max 0.25 | tt_sample_3 | 0.0029 |
-| settling_mismatch | max 0.25 | tt_sample_4 | 0.0014 |
-| settling_mismatch | max 0.25 | tt_sample_5 | 0.0012 |
-| settling_fast_delay | max 0.25 | ff_hot_dly0_0 | 0.0020 |
-| settling_fast_delay_low_supply | max 0.25 | ff_hot_dly0_0_vdd_1.62_vddd_1.62 | 0.0213 |
+| logic_power |  (stretch) | tt | 50.5577 |
+| settling | max 0.25 | tt | 0.0011 |
+| settling | max 0.25 | ss_cold | 0.0121 |
+| settling | max 0.25 | ff_hot | 0.0006 |
+| settling_mismatch | max 0.25 | tt_sample_1 | 0.0011 |
+| settling_mismatch | max 0.25 | tt_sample_2 | 0.0014 |
+| settling_mismatch | max 0.25 | tt_sample_3 | 0.0032 |
+| settling_mismatch | max 0.25 | tt_sample_4 | 0.0012 |
+| settling_mismatch | max 0.25 | tt_sample_5 | 0.0010 |
+| settling_fast_delay | max 0.25 | ff_hot_dly0_0 | 0.0018 |
+| settling_fast_delay_low_supply | max 0.25 | ff_hot_dly0_0_vdd_1.62_vddd_1.62 | 0.0197 |
 | function_dly00 | max 1.0 | ff_hot_dly0_0 | 0.4 |
 | wrong_decisions | max 0 | tt | 0 |
 | wrong_decisions | max 0 | ss_cold | 0 |
@@ -178,12 +179,12 @@ Each row's figure at each corner or sample, as its bench printed it in the same 
 | logic_views_agree | max 0 | tt | 0 |
 | logic_views_agree | max 0 | ss_cold | 0 |
 | logic_views_agree | max 0 | ff_hot | 0 |
-| logic_views_delay | max 1.2 | tt | 1.3992 |
-| logic_views_delay | max 1.2 | ss_cold | 1.7250 |
-| logic_views_delay | max 1.2 | ff_hot | 1.3367 |
-| decision_capture | min 0.1 | tt | 0.4913 |
-| decision_capture | min 0.1 | ss_cold | 0.7420 |
-| decision_capture | min 0.1 | ff_hot | 0.3666 |
+| logic_views_delay | max 1.2 | tt | 1.4444 |
+| logic_views_delay | max 1.2 | ss_cold | 1.7937 |
+| logic_views_delay | max 1.2 | ff_hot | 1.3428 |
+| decision_capture | min 0.1 | tt | 0.4921 |
+| decision_capture | min 0.1 | ss_cold | 0.7401 |
+| decision_capture | min 0.1 | ff_hot | 0.3649 |
 | function_ramp | max 0 | tt | 0 |
 | supply_ripple_margin | max 0.75 | tt | 0.000 |
 | supply_ripple_margin | max 0.75 | ss_cold | 0.000 |
@@ -191,8 +192,8 @@ Each row's figure at each corner or sample, as its bench printed it in the same 
 | supply_ripple_margin_mismatch | max 0.75 | tt_sample_1 | 0.250 |
 | supply_ripple_margin_mismatch | max 0.75 | tt_sample_2 | 0.250 |
 | supply_ripple_margin_mismatch | max 0.75 | tt_sample_3 | 0.000 |
-| supply_ripple_margin_mismatch | max 0.75 | tt_sample_4 | 0.000 |
-| supply_ripple_margin_mismatch | max 0.75 | tt_sample_5 | 0.000 |
+| supply_ripple_margin_mismatch | max 0.75 | tt_sample_4 | 0.250 |
+| supply_ripple_margin_mismatch | max 0.75 | tt_sample_5 | 0.250 |
 | comparator_noise | max 500 | tt | 221.168 |
 | comparator_noise | max 500 | ss_cold | 197.223 |
 | comparator_noise | max 500 | ff_hot | 255.739 |
@@ -202,8 +203,11 @@ Each row's figure at each corner or sample, as its bench printed it in the same 
 | boot_gate_stress | max 1.0 | tt | 1.01716 |
 | boot_gate_stress | max 1.0 | ss_cold | 1.02513 |
 | boot_gate_stress | max 1.0 | ff_hot | 1.01772 |
+| vcm_buffer_offset | max 50 | tt | 20.96 |
+| vcm_buffer_offset | max 50 | ss_cold | 38.55 |
+| vcm_buffer_offset | max 50 | ff_hot | 8.48 |
 | top_plate_power_down | max 50 | tt | 0.00 |
-| top_plate_power_down | max 50 | ss_cold | 5.79 |
+| top_plate_power_down | max 50 | ss_cold | 5.78 |
 | top_plate_power_down | max 50 | ff_hot | 0.00 |
 | wakeup_settled | max 2 | tt | 0 |
 | wakeup_settled | max 2 | ss_cold | 0 |
