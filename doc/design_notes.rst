@@ -515,7 +515,7 @@ The delay at DLY = 00 is 2.54 ns there, no shorter than at the other crossings, 
 VREFT and VREFB switches are at their weakest, hot and slow at the low supply. Of the
 remaining 0.79 mV on the two bottom plates, the VREFT and VREFB nodes themselves held about
 0.15 mV, so the switches set the rest. A copy of the deck with both switches of the 256
-pair a quarter wider (not a signoff bench) read 0.176 LSB, and the cell now has a 80/0.15 µm
+pair a quarter wider (not a signoff bench) read 0.176 LSB, and the cell now has an 80/0.15 µm
 VREFT pfet and a 40/0.15 µm VREFB nfet in place of 64 and 32 µm. The crossing run on commit
 17ba327 reads 0.1762 LSB at DLY = 00 and 0.026 LSB at DLY = 01 at ss_hot, and convert at
 the three sign-off corners and at DLY = 00 on ff_hot kept wrong_decisions 0 and settle_lsb
