@@ -105,7 +105,7 @@ cldone_c done_c 0 20f
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk_g) v(vreft_g) v(done_g) v(xgates.rdy) v(xgates.stb) v(xgates.clkc) v(xgates.outp) v(xgates.outn)
+save v(clk_g) v(done_g) v(xgates.rdy) v(xgates.stb) v(xgates.clkc) v(xgates.outp) v(xgates.outn)
 + v(xgates.xsar.strobe)
 + v(xgates.xcore.bp8) v(xgates.xcore.bn8)
 + v(dout9_g) v(dout8_g) v(dout7_g) v(dout6_g) v(dout5_g) v(dout4_g) v(dout3_g) v(dout2_g) v(dout1_g) v(dout0_g)
@@ -115,7 +115,7 @@ tran 0.1n 1605n 0 0.1n
 rusage everything
 set wr_singlescale
 set wr_vecnames
-wrdata decide.dat v(clk_g) v(vreft_g) v(done_g) v(xgates.rdy) v(xgates.stb) v(xgates.clkc) v(xgates.outp) v(xgates.outn)
+wrdata decide.dat v(clk_g) v(done_g) v(xgates.rdy) v(xgates.stb) v(xgates.clkc) v(xgates.outp) v(xgates.outn)
 + v(xgates.xsar.strobe)
 + v(xgates.xcore.bp8) v(xgates.xcore.bn8)
 + v(dout9_g) v(dout8_g) v(dout7_g) v(dout6_g) v(dout5_g) v(dout4_g) v(dout3_g) v(dout2_g) v(dout1_g) v(dout0_g)

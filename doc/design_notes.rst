@@ -240,6 +240,11 @@ delays, and a single-bench run of convert at ff_hot with DLY = 00 and 1.62 V on 
 d6b291e (schematic) reads 0.0287 LSB with wrong_decisions 0 and err_lsb 0.4, against the
 row's 0.25 LSB.
 
+The crossings outside CI (``make crossings``) take their views from the kit's Liberty nearest
+each crossing: ss_100C_1v60 at ss, 85 C and 1.62 V, ff_n40C_1v95 at ff, 0 C and 1.98 V,
+ff_100C_1v65 at ff, 85 C and 1.62 V, and the sign-off corner's own for the passive
+crossings, whose transistors are at ss_cold and ff_hot.
+
 Co-simulated outputs late by half their edge
 --------------------------------------------
 
@@ -495,7 +500,8 @@ side, the halves swapped on the N side), so a pair with both halves set leaves b
 references off, and the logic bench's netlist check requires every T and B gate to be high
 for its own half alone. In a single-bench run of decide at tt on commit d6b291e (schematic)
 VREFT read 1.268 V at the operating point, where the deck's initial conditions hold every
-plate at 0.9 V, and had risen to 1.2994 V before the clear at 1 ns. decision_time
+plate at 0.9 V, and had risen to 1.2994 V before the clear at 1 ns. That run saved VREFT
+for this reading only, and the deck no longer saves it. decision_time
 read 82.37 ns, code_diff 0 and capture_ns 0.492 ns in that run.
 
 Crossings of the ranges
@@ -612,3 +618,13 @@ convert.vcmb_error_mv at every corner, which keeps the comparator's common mode 
 tt, which brings VCMBUF and BIAS close to their 20 µW budget. A few millivolts would need an
 output resistance of a few kilohms, which a single stage reaches only with tens of
 microamperes, or a second gain stage and its own compensation against the 20 pF load.
+
+Sweep records that misread a missed row
+---------------------------------------
+
+The first crossing targets wrote "did not finish" to a record whenever the sign-off command
+exited non-zero, and it exits with 1 when a row is missed, so a finished run of boot at
+ff_cold was recorded as unfinished. That run was stopped and its records removed. Each
+target now appends the command's exit status itself. make also deleted each crossing's
+co-simulated view as an intermediate file after its first use, and the views are now kept.
+
