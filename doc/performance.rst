@@ -304,6 +304,12 @@ on this machine's eight cores; the wall and CPU times are those of bash's ``time
      - 251 min
      - SIGNOFF OPEN; .ci/run exited 0 (2,233 s), the machine otherwise idle; spec 1,937 s,
        faults 290 s
+   * - 802ee61
+     - as 7d16801, with decide saving no node that its figures do not use
+     - 31.0 min
+     - 206 min
+     - SIGNOFF OPEN; .ci/run exited 0 (1,857 s), the machine otherwise idle; spec 1,531 s,
+       faults 321 s
 
 The run of fe2f372 was made as::
 
@@ -347,15 +353,15 @@ conversions, was:
      - tt, ss_cold, ff_hot
      - 264, 271, 241 a pair
 
-In the CI run of 7d16801 they were: convert 28.8 to 38.1 s a conversion (tt, ss_cold, ff_hot,
-the two runs at DLY = 00 and five samples; 317 to 419 s for eleven), ripple 24.3 to 36.0 s
-(413 to 612 s for seventeen), wake 508 to 600 s a deck, power 172 s on the gates (894 s) and
-decide 381, 398 and 360 s a pair. The whole-converter decks took 13 to 52 % more CPU a
-conversion than in the run of 1da05bd, ripple and convert, whose circuits changed only by
-the 256 switches, as well as decide and power, whose gates grew by 140 transistors. That
-run was made on an earlier machine, and the two causes were not separated. The same convert decks took 223 to 336 s in
-a single run of ``signoff sim`` with eight runs at a time on commit 17ba327, which has the
-same circuit.
+In the CI run of 802ee61 they were: convert 20.4 to 26.0 s a conversion (tt, ss_cold, ff_hot,
+the two runs at DLY = 00 and five samples; 224 to 286 s for eleven), ripple 19.0 to 29.1 s
+(324 to 495 s for seventeen), wake 419 to 473 s a deck, power 150 s on the gates (778 s)
+and decide 334, 342 and 320 s a pair at tt, ss_cold and ff_hot. The run of 7d16801, whose
+circuit is the same, took 28.8 to 38.1 s a convert conversion, 24.3 to 36.0 s a ripple
+conversion, 894 s for power and 360 to 398 s a decide pair, and 37.3 minutes in all, so two
+whole runs of one circuit on this machine differ by a sixth in CPU. Against the run of
+1da05bd, on an earlier machine, decide takes 17 to 25 % and power 27 % more CPU, and the
+gates that both run grew by 140 transistors (8 %) with the nor3b switch decode.
 
 In the CI run of 1da05bd the same figures were: convert 22.8 to 25.0 s a conversion (tt,
 ss_cold, ff_hot, the two runs at DLY = 00 and five samples; 250 to 275 s for eleven),

@@ -58,7 +58,7 @@ judged there alone.
 
 <!-- results: written by doc/results_table.py from a sign-off run; do not edit by hand -->
 
-Verdict: `SIGNOFF OPEN` (CI run of commit 7d16801 on a clean clone with .ci/run and an empty HOME, 37 min; figures from the schematic).
+Verdict: `SIGNOFF OPEN` (CI run of commit 802ee61 on a clean clone with .ci/run and an empty HOME, 31 min; figures from the schematic).
 
 | check | item | status | as signoff printed it | pending reason |
 |---|---|---|---|---|
