@@ -41,11 +41,32 @@ Pins
 | CLK | input | 2 MHz; the high half samples, the falling edge is the sampling edge |
 | PD | input | high powers the analog blocks down and resets the logic |
 | DLY[1:0] | input | delay setting, 0.75, 1, 1.25 and 1.5 times the default for 00 to 11; 01 by default |
-| DOUT[9:0] | output | offset binary code, loaded once a conversion |
-| DONE | output | high from the tenth decision until the next sampling phase |
+| DOUT[9:0] | output | offset binary code, loaded as DONE rises, or as CLK rises after a conversion that did not finish; read it on the falling edge of CLK, never on the rising edge of DONE |
+| DONE | output | high from the tenth decision until the next sampling phase; its rising edge loads DOUT, and it does not pulse after a conversion that did not finish |
+
+DOUT changes just after the edge that loads it, so a register that latches DOUT on the
+rising edge of DONE takes the previous conversion's code. On the falling edge of CLK, DOUT
+holds the code of the sample taken one clock period earlier. On commit d3d4315 DOUT
+crossed mid-supply 0.58 to 0.67 ns after DONE did with the logic as gates (decide at tt),
+and 0.17 to 0.41 ns after it with the logic co-simulated from its RTL (convert at tt and
+ss_cold with DLY = 01, and at ff_hot with DLY = 01 and 00). In those runs DOUT had been
+steady for at least 353 ns at each falling CLK edge and stayed so for at least 53 ns more,
+until the next conversion's DONE rose (schematic). The logic bench checks the forced code on
+DOUT just after CLK rises, and DONE against its own count of decisions.
 
 Results
 -------
+
+The converter figures hold with the drive of the whole-converter testbenches. VREFT and
+VREFB each come from a source behind 20 Ω with 1 pF at the pin, VCM from one behind 1 kΩ
+with 1 pF, and each input from one behind 500 Ω with 1 pF. CLK is driven through 50 Ω with
+1 ns edges, the supplies through 1 Ω, and each DOUT bit and DONE carry 20 fF. The array's
+steps settle through the reference drive, so a weaker one can fail. With VREFT and VREFB
+each behind 200 Ω and no capacitor at the pins, convert at ff_hot with DLY = 00 read a
+settling figure of 3.55 LSB against the 0.25 LSB of row settling_fast_delay, where the
+testbench drive reads 0.0018 LSB (schematic, commit d3d4315, the two resistors changed in a
+copy of the testbench). A decision whose residue lies within that distance of its
+threshold can then go the wrong way.
 
 The tables below are written by `doc/results_table.py` from the report and the bench logs
 of CI's last whole run on a clean clone. Every transistor figure comes from schematic
