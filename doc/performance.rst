@@ -310,6 +310,12 @@ on this machine's eight cores; the wall and CPU times are those of bash's ``time
      - 206 min
      - SIGNOFF OPEN; .ci/run exited 0 (1,857 s), the machine otherwise idle; spec 1,531 s,
        faults 321 s
+   * - 0aa7b7e
+     - as 802ee61; only the documents differ, on another machine of the same kind
+     - 58.1 min
+     - 393 min
+     - SIGNOFF OPEN; .ci/run exited 0 (3,477 s), the machine otherwise idle; spec 2,914 s,
+       faults 554 s
 
 The run of fe2f372 was made as::
 
@@ -352,6 +358,15 @@ conversions, was:
      - both
      - tt, ss_cold, ff_hot
      - 264, 271, 241 a pair
+
+In the CI run of 0aa7b7e, whose circuit is that of 802ee61 and whose figures read the same
+to the last digit, the decks took 1.4 to 2.6 times the CPU: convert 47.7 to 67.1 s a
+conversion (525 to 738 s for eleven), ripple 43.4 to 52.2 s (738 to 887 s for seventeen),
+wake 743 to 853 s a deck, power 213 s on the gates (1,067 s) and decide 515, 494 and 490 s
+a pair at tt, ss_cold and ff_hot. Eight convert decks that ``signoff sim`` ran on the
+same machine before it, with two to six other runs beside each, took 47.9 to 66.6 s a
+conversion as well, so the machine, not the circuit, set that cost. At that speed decide's
+1,546 s at tt is about 43 % of the bench's 60-minute limit.
 
 In the CI run of 802ee61 they were: convert 20.4 to 26.0 s a conversion (tt, ss_cold, ff_hot,
 the two runs at DLY = 00 and five samples; 224 to 286 s for eleven), ripple 19.0 to 29.1 s

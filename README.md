@@ -79,7 +79,7 @@ judged there alone.
 
 <!-- results: written by doc/results_table.py from a sign-off run; do not edit by hand -->
 
-Verdict: `SIGNOFF OPEN` (CI run of commit 802ee61 on a clean clone with .ci/run and an empty HOME, 31 min; figures from the schematic).
+Verdict: `SIGNOFF OPEN` (CI run of commit 0aa7b7e on a clean clone with .ci/run and an empty HOME, 58 min; figures from the schematic).
 
 | check | item | status | as signoff printed it | pending reason |
 |---|---|---|---|---|
@@ -114,14 +114,14 @@ Verdict: `SIGNOFF OPEN` (CI run of commit 802ee61 on a clean clone with .ci/run 
 | spec | function_dly00 | pass | 0.4 LSB (at most 1) at ff_hot dly0=0 |  |
 | spec | wrong_decisions | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |  |
 | spec | logic_views_agree | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |  |
-| spec | logic_views_delay | fail | 1.7937 (at most 1.2) at ss_cold; 3 values from 1.3428 to 1.7937, 3 outside | comes with the OpenROAD flow's routed netlist: decide's delay_ratio reads 1.44 at tt (single-bench run of d6b291e), 1.73 at ss_cold and 1.34 at ff_hot (CI run of 1da05bd) against 1.2 (schematic); the co-simulated view takes its delays from the Liberty, characterised with the cells' layout parasitics, and the gates run the kit's cell SPICE without them, so which view is late is decided only by a gates view with the routed netlist's extracted parasitics (design notes, Co-simulated delays against the kit's cell netlists); one attempt recorded |
+| spec | logic_views_delay | fail | 1.7937 (at most 1.2) at ss_cold; 3 values from 1.3428 to 1.7937, 3 outside | comes with the OpenROAD flow's routed netlist: decide's delay_ratio reads 1.34 to 1.79 at tt, ss_cold and ff_hot against 1.2 (schematic, CI run of 802ee61); the co-simulated view takes its delays from the Liberty, characterised with the cells' layout parasitics, and the gates run the kit's cell SPICE without them, so which view is late is decided only by a gates view with the routed netlist's extracted parasitics (design notes, Co-simulated delays against the kit's cell netlists); one attempt recorded |
 | spec | decision_capture | pass | 0.3649 ns (at least 0.1) at ff_hot; 3 values from 0.3649 to 0.7401 |  |
 | spec | function_ramp | pass | 0 (at most 0) at tt |  |
 | spec | supply_ripple_margin | pass | 0 LSB (at most 0.75) at tt; 3 values from 0 to 0 |  |
 | spec | supply_ripple_margin_mismatch | pass | 0.25 LSB (at most 0.75) at tt sample 1; 5 values from 0 to 0.25 |  |
 | spec | comparator_noise | pass | 255.739 uV (at most 500) at ff_hot; 3 values from 197.22 to 255.74 |  |
 | spec | comparator_threshold | pass | 0.153846 uV (at least -312, at most 312) at tt; 3 values from 0.15385 to 0.15385 |  |
-| spec | boot_gate_stress | fail | 1.02513 (at most 1) at ss_cold; 3 values from 1.0172 to 1.0251, 3 outside | largest BOOT gate-to-terminal voltage is 1.017 VDDA at tt, 1.025 at ss_cold and 1.018 at ff_hot (boot bench, schematic) against 1.0, and 1.018 to 1.025 at the five crossings of make crossings (commits d759158 and 61db726), after three recorded designs (1.064/1.082/1.055, 1.037/1.047/1.035, 1.017/1.025/1.018; design notes, Gate stress of the sampling switch): the boosted path stays within 1.018 VDDA, and the remainder is the Miller overshoot of CMOS outputs at their input edges, which is never zero, so the row is out of reach as written |
+| spec | boot_gate_stress | fail | 1.02513 (at most 1) at ss_cold; 3 values from 1.0172 to 1.0251, 3 outside | largest BOOT gate-to-terminal voltage is 1.017 VDDA at tt, 1.025 at ss_cold and 1.018 at ff_hot (boot bench, schematic) against 1.0, and 1.018 to 1.025 at the five crossings of make crossings (commits d759158 to 7d16801), after three recorded designs (1.064/1.082/1.055, 1.037/1.047/1.035, 1.017/1.025/1.018; design notes, Gate stress of the sampling switch): the boosted path stays within 1.018 VDDA, and the remainder is the Miller overshoot of CMOS outputs at their input edges, which is never zero, so the row is out of reach as written |
 | spec | vcm_buffer_offset | pass | 38.55 mV (at most 50) at ss_cold; 3 values from 8.48 to 38.55 |  |
 | spec | top_plate_power_down | pass | 5.78 mV (at most 50) at ss_cold; 3 values from 0 to 5.78 |  |
 | spec | wakeup_settled | pass | 0 LSB (at most 2) at tt; 3 values from 0 to 0 |  |
