@@ -308,8 +308,8 @@ A finding whose test comes with a part that is not built yet says so and stands 
      - Logic power is reported through an unbounded stretch row, logic_power.
      - Row logic_power, a stretch row that reports power.p_logic_uw.
    * - R32
-     - 200 Ω references without pin capacitors left 3.55 LSB unsettled at ff_hot with
-       DLY = 00, and DOUT latched on DONE's rise gave the previous code.
+     - 200 Ω references without pin capacitors left 3.55 LSB unsettled at ff_hot, DLY = 00,
+       and DOUT latched on DONE's rise gave the previous code.
      - wrong codes in use
-     - Documented under Pins and Results.
-     - Runs named there.
+     - Pins and Results state both.
+     - convert and decide runs of d3d4315.

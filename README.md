@@ -46,12 +46,12 @@ Pins
 
 DOUT changes just after the edge that loads it, so a register that latches DOUT on the
 rising edge of DONE takes the previous conversion's code. On the falling edge of CLK, DOUT
-holds the code of the sample taken one clock period earlier. On commit d3d4315 DOUT
-crossed mid-supply 0.58 to 0.67 ns after DONE did with the logic as gates (decide at tt),
+holds the code of the sample taken one clock period earlier. In schematic runs of commit
+d3d4315, DOUT crossed mid-supply 0.58 to 0.67 ns after DONE did with the logic as gates (decide at tt),
 and 0.17 to 0.41 ns after it with the logic co-simulated from its RTL (convert at tt and
 ss_cold with DLY = 01, and at ff_hot with DLY = 01 and 00). In those runs DOUT had been
 steady for at least 353 ns at each falling CLK edge and stayed so for at least 53 ns more,
-until the next conversion's DONE rose (schematic). The logic bench checks the forced code on
+until the next conversion's DONE rose. The logic bench checks the forced code on
 DOUT just after CLK rises, and DONE against its own count of decisions.
 
 Results
